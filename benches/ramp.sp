@@ -1,0 +1,148 @@
+mr_ramp slope, trim range, start level, linearity and wake
+
+.param code_b0=0 code_b1=0 code_b2=0 code_b3=0 code_b4=0 code_b5=0 code_b6=0 code_b7=1
+.param wake=0
+.options reltol=1e-5
+
+* supplies
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+* references through their source impedance
+vlo ref_lo_src 0 0.2
+rlo ref_lo_src vref_lo 1k
+vhi ref_hi_src 0 0.8
+rhi ref_hi_src vref_hi 1k
+
+* bias current from mr_bias, stood in for by a source that follows its wake:
+* zero in power-down, about 5% short 0.7 us after pd falls
+iib ib vssa pwl(0 {10u*(1-wake)} 1u {10u*(1-wake)} 1.2u 5u 1.4u 8u 1.7u 9.5u 2u 10u)
+
+* power-down, released at 1 us in the wake run
+vpd pd_src 0 pwl(0 {vdd*wake} 1u {vdd*wake} 1.0002u 0)
+rpd pd_src pd 1k
+
+* ramp release 1.38 us after pd falls
+vgo go_src 0 pwl(0 0 2.38u 0 2.3802u {vdd})
+rgo go_src go 1k
+
+* trim code
+vt0 t0_src 0 {vdd*code_b0}
+vt1 t1_src 0 {vdd*code_b1}
+vt2 t2_src 0 {vdd*code_b2}
+vt3 t3_src 0 {vdd*code_b3}
+vt4 t4_src 0 {vdd*code_b4}
+vt5 t5_src 0 {vdd*code_b5}
+vt6 t6_src 0 {vdd*code_b6}
+vt7 t7_src 0 {vdd*code_b7}
+rt0 t0_src t0 1k
+rt1 t1_src t1 1k
+rt2 t2_src t2 1k
+rt3 t3_src t3 1k
+rt4 t4_src t4 1k
+rt5 t5_src t5 1k
+rt6 t6_src t6 1k
+rt7 t7_src t7 1k
+
+x1 vref_lo vref_hi go t0 t1 t2 t3 t4 t5 t6 t7 vi vi ramp ib pd vdda vssa mr_ramp
+
+* comparator input and wiring
+cload ramp 0 80f
+
+.control
+set num_threads=1
+save v(ramp) v(vref_lo) i(vdda)
+let lsb = 1.95e-3
+let nominal = 97.3e3
+let t_go = 2.3801e-6
+
+* Slope is taken from 0.2 to 0.70 V, linearity up to 0.76 V so that the
+* ramp keeps its headroom above full scale at ss_cold.
+
+* code 128, settled
+tran 1n 16u 0 2n
+meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
+meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
+meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
+meas tran v_a find v(ramp) at=2.48u
+meas tran v_b find v(ramp) at=2.88u
+meas tran ref_go find v(vref_lo) at=2.3801u
+meas tran i_run avg i(vdda) from=3.4u to=5.4u
+let slope = 0.5/(t_hi - t_lo)
+let slope_share = slope/nominal
+let start_lsb = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
+let window = (time ge t_lo)*(time le t_top)
+let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
+let settled_slope = (v_b - v_a)/0.4e-6
+let iramp_ua = -i_run*1e6
+set settled = "$&settled_slope"
+set inl_128 = "$&inl"
+echo "slope_share = $&slope_share"
+echo "start_lsb = $&start_lsb"
+echo "iramp_ua = $&iramp_ua"
+
+* code 0
+alterparam code_b7=0
+reset
+tran 1n 16u 0 2n
+meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
+meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
+meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
+let slope = 0.5/(t_hi - t_lo)
+let slope_lo_share = slope/nominal
+let window = (time ge t_lo)*(time le t_top)
+let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
+set inl_0 = "$&inl"
+echo "slope_lo_share = $&slope_lo_share"
+
+* code 255
+alterparam code_b0=1
+alterparam code_b1=1
+alterparam code_b2=1
+alterparam code_b3=1
+alterparam code_b4=1
+alterparam code_b5=1
+alterparam code_b6=1
+alterparam code_b7=1
+reset
+tran 1n 16u 0 2n
+meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
+meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
+meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
+let slope = 0.5/(t_hi - t_lo)
+let slope_hi_share = slope/nominal
+let window = (time ge t_lo)*(time le t_top)
+let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
+echo "slope_hi_share = $&slope_hi_share"
+let inl_max = inl
+if $inl_0 > inl_max
+  let inl_max = $inl_0
+end
+if $inl_128 > inl_max
+  let inl_max = $inl_128
+end
+echo "ramp_inl_lsb = $&inl_max"
+
+* code 128 after a wake, same windows as the settled run
+alterparam code_b0=0
+alterparam code_b1=0
+alterparam code_b2=0
+alterparam code_b3=0
+alterparam code_b4=0
+alterparam code_b5=0
+alterparam code_b6=0
+alterparam code_b7=1
+alterparam wake=1
+reset
+tran 1n 6u 0 2n
+meas tran v_a find v(ramp) at=2.48u
+meas tran v_b find v(ramp) at=2.88u
+meas tran i_pd avg i(vdda) from=0.5u to=0.95u
+let wake_slope = (v_b - v_a)/0.4e-6
+let wake_err_pct = abs(wake_slope/$settled - 1)*100
+let ipd_ua = -i_pd*1e6
+echo "wake_err_pct = $&wake_err_pct"
+echo "ipd_ua = $&ipd_ua"
+.endc
+
+.end

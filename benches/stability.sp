@@ -1,0 +1,91 @@
+modramp loop stability
+
+* supplies
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+* mr_buf in unity feedback, loop opened at inn by a series injection
+.subckt buf_loop vdda vssa bus=0.45
+vbus src vssa {bus}
+rbus src inp 1k
+cbus inp vssa 0.2p
+vpd pd vssa 0
+xbias pd ib ib_comp ib_ramp vdda vssa mr_bias
+* comparator and ramp bias outputs left on vdda
+vcomp ib_comp vdda 0
+vramp ib_ramp vdda 0
+x1 inp inn out ib pd vdda vssa mr_buf
+vinj inn out dc 0 ac 1
+xvbuf out vssa sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+ccomp out vssa 30f
+cwire out vssa 50f
+.ends
+
+xbuf020 vdda vssa buf_loop bus=0.2
+xbuf045 vdda vssa buf_loop bus=0.45
+xbuf070 vdda vssa buf_loop bus=0.70
+
+* mr_ramp reference loop, opened at vi_g, which carries gates only
+vlo ref_lo_src vssa 0.2
+rlo ref_lo_src vref_lo 1k
+vhi ref_hi_src vssa 0.8
+rhi ref_hi_src vref_hi 1k
+vrpd pd_src vssa 0
+rrpd pd_src rpd 1k
+xrbias rpd rib_buf rib_comp rib_ramp vdda vssa mr_bias
+vrbuf rib_buf vdda 0
+vrcomp rib_comp vdda 0
+
+* awake, ramp held, trim at mid-scale
+vgo go_src vssa 0
+rgo go_src go 1k
+vlow low_src vssa 0
+vhigh high_src vssa {vdd}
+rt0 low_src t0 1k
+rt1 low_src t1 1k
+rt2 low_src t2 1k
+rt3 low_src t3 1k
+rt4 low_src t4 1k
+rt5 low_src t5 1k
+rt6 low_src t6 1k
+rt7 high_src t7 1k
+xramp vref_lo vref_hi go t0 t1 t2 t3 t4 t5 t6 t7 vi_o vi_g ramp rib_ramp rpd vdda vssa mr_ramp
+vrinj vi_g vi_o dc 0 ac 1
+ccomp_ramp ramp vssa 30f
+cwire_ramp ramp vssa 50f
+
+.control
+set num_threads=1
+save xbuf020.out xbuf020.inn xbuf045.out xbuf045.inn xbuf070.out xbuf070.inn vi_o vi_g
+ac dec 40 10 1e9
+
+foreach level 020 045 070
+  let loop = -v(xbuf{$level}.out) / v(xbuf{$level}.inn)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  meas ac a0_{$level} find loop_db at=10
+  meas ac fu_{$level} when loop_db=0 cross=1
+  meas ac ph_{$level} find loop_deg when loop_db=0 cross=1
+  let gain = a0_{$level}
+  let ugf = fu_{$level} / 1e6
+  let margin = 180 + ph_{$level}
+  echo gain_db = $&gain
+  echo ugf_mhz = $&ugf
+  echo pm_deg = $&margin
+end
+
+* ramp loop, margin against the loop's own phase at 10 Hz
+let loop = -v(vi_o) / v(vi_g)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+meas ac fu_vi when loop_db=0 fall=1
+meas ac ph_vi find loop_deg at=fu_vi
+meas ac ph_vi_dc find loop_deg at=10
+meas ac a0_vi find loop_db at=10
+let vi_pm = 180 + ph_vi - ph_vi_dc
+let vi_ugf = fu_vi / 1e6
+echo vi_gain_db = $&a0_vi
+echo vi_ugf_mhz = $&vi_ugf
+echo vi_pm_deg = $&vi_pm
+.endc
+.end

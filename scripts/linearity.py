@@ -1,0 +1,43 @@
+"""Cubic fit, NL and pattern check of the linearity bench's read-back."""
+
+import os
+import sys
+
+from measure import (MeasureError, cells_on_line, cubic_fit, fit_residual_pct,
+                     nonlinearity_pct, read_pairs)
+
+CELLS = 12
+
+
+def measure(folder):
+    pairs = read_pairs(os.path.join(folder, "linearity_pairs.txt"))
+    if len(pairs) != CELLS:
+        raise MeasureError(f"{len(pairs)} cells in the read-back table, not {CELLS}")
+    applied = [v for v, _ in pairs]
+    read = [y for _, y in pairs]
+    coefficients = cubic_fit(applied, read)
+    return {
+        "nl_pct": nonlinearity_pct(coefficients),
+        "fit_residual_pct": fit_residual_pct(applied, read, coefficients),
+        "cells_read": cells_on_line(applied, read, coefficients[1]),
+        "a1": coefficients[1],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("linearity: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except MeasureError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
