@@ -9,16 +9,24 @@ vbus src vssa dc 0.2 pwl(0 0.2 100n 0.2 101n 0.70)
 rbus src inp 1k
 cbus inp vssa 0.2p
 
+* bias on its own supply, so the buffer's current is measured alone
+vddb vddb 0 {vdd}
+vpd pd_src vssa 0
+rpd pd_src pd 1k
+xbias pd ib ib_comp ib_ramp vddb vssa mr_bias
+xramp_load ib_ramp ib_ramp vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * buffer in unity feedback
-* the 10 uA sink on ib stands in for mr_bias until its netlist builds
-vpd pd vssa 0
-iib ib vssa 10u
 x1 inp out out ib pd vdda vssa mr_buf
 
-* vbuf MIM, comparator input and wiring
-xvbuf out vssa sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-ccomp out vssa 30f
-cwire out vssa 50f
+* vbuf MIM, comparator with its clock held low, and wiring
+xvbuf out vssa sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+vramp ramp_src vssa 0.45
+rramp ramp_src ramp 1k
+vclk clk_src vssa 0
+rclk clk_src clk 1k
+xcomp ramp out clk cmp ib_comp pd vddb vssa mr_comp
+cwire out vssa 20f
 
 * second copy held in power-down on its own supply
 vddpd vddpd 0 {vdd}

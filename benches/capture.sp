@@ -1,8 +1,9 @@
 modramp capture: self-calibration, power-down with trim held, wake and capture
 
+.options klu
 .param all_rails=0
-.param t_pd=72u t_release=75u
-.param t_stop={t_release + 21u + all_rails*50u}
+.param t_pd=69u t_release=70u
+.param t_stop={t_release + 16u + all_rails*55u}
 .csparam t_pd={t_pd}
 .csparam t_release={t_release}
 .csparam t_stop={t_stop}
@@ -96,7 +97,7 @@ xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en_i wr_i rd0
 
 .control
 set num_threads=1
-save v(xtop.ramp) v(xtop.xcore.wr) i(vdda) @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id] v(xtop.xcore.xc0.s) v(xtop.xcore.xc1.s) v(xtop.xcore.xc2.s) v(xtop.xcore.xc3.s) v(xtop.xcore.xc4.s) v(xtop.xcore.xc5.s) v(xtop.xcore.xc6.s) v(xtop.xcore.xc7.s) v(xtop.xcore.xc8.s) v(xtop.xcore.xc9.s)
+save v(xtop.ramp) v(xtop.xcore.wr) i(vdda) v(in0_src) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(in5_src) v(in6_src) v(in7_src) v(in8_src) v(in9_src) v(lo_src) v(hi_src) @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id] v(xtop.xcore.xc0.s) v(xtop.xcore.xc1.s) v(xtop.xcore.xc2.s) v(xtop.xcore.xc3.s) v(xtop.xcore.xc4.s) v(xtop.xcore.xc5.s) v(xtop.xcore.xc6.s) v(xtop.xcore.xc7.s) v(xtop.xcore.xc8.s) v(xtop.xcore.xc9.s)
 tran 0.5n $&t_stop 0 5n
 
 * sources, for the post script
@@ -159,7 +160,7 @@ echo "ramp_wake_err_pct = $&ramp_wake_err_pct"
 
 * analog supply current while converting
 let t_a = t_release + 1.5u
-let t_b = t_release + 14u
+let t_b = t_release + 12u
 meas tran iactive avg i(vdda) from=$&t_a to=$&t_b
 let iavdd_ua = -iactive * 1e6
 echo "iavdd_ua = $&iavdd_ua"

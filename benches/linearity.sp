@@ -35,25 +35,26 @@ rshi srchi vref_hi 1k
 
 * controller timing at 50 MHz
 * pd released at 0.1 us, wake for 50 cycles, sample at 1.1 us, then for
-* each cell 3 cycles of precharge and 15 of read settle, starting at 1.12 us
+* each cell 6 cycles of precharge and 15 of read settle, the first read at 1.22 us.
+* The bus is precharged whenever no cell is read.
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pd_src pd 1k
 vwr wr_src 0 pwl(0 {vdd} 1.1u {vdd} 1.1002u 0)
 rwr wr_src wr_in 1k
-vpre pre_src 0 pulse(0 {vdd} 1.12u 200p 200p 59.8n 360n)
+vpre pre_src 0 pulse({vdd} 0 1.22u 200p 200p 299.8n 420n)
 rpre pre_src pre_in 1k
-vrd0 rd_src0 0 pulse(0 {vdd} 1.18u 200p 200p 299.8n)
-vrd1 rd_src1 0 pulse(0 {vdd} 1.54u 200p 200p 299.8n)
-vrd2 rd_src2 0 pulse(0 {vdd} 1.90u 200p 200p 299.8n)
-vrd3 rd_src3 0 pulse(0 {vdd} 2.26u 200p 200p 299.8n)
-vrd4 rd_src4 0 pulse(0 {vdd} 2.62u 200p 200p 299.8n)
-vrd5 rd_src5 0 pulse(0 {vdd} 2.98u 200p 200p 299.8n)
-vrd6 rd_src6 0 pulse(0 {vdd} 3.34u 200p 200p 299.8n)
-vrd7 rd_src7 0 pulse(0 {vdd} 3.70u 200p 200p 299.8n)
-vrd8 rd_src8 0 pulse(0 {vdd} 4.06u 200p 200p 299.8n)
-vrd9 rd_src9 0 pulse(0 {vdd} 4.42u 200p 200p 299.8n)
-vrd10 rd_src10 0 pulse(0 {vdd} 4.78u 200p 200p 299.8n)
-vrd11 rd_src11 0 pulse(0 {vdd} 5.14u 200p 200p 299.8n)
+vrd0 rd_src0 0 pulse(0 {vdd} 1.22u 200p 200p 299.8n)
+vrd1 rd_src1 0 pulse(0 {vdd} 1.64u 200p 200p 299.8n)
+vrd2 rd_src2 0 pulse(0 {vdd} 2.06u 200p 200p 299.8n)
+vrd3 rd_src3 0 pulse(0 {vdd} 2.48u 200p 200p 299.8n)
+vrd4 rd_src4 0 pulse(0 {vdd} 2.90u 200p 200p 299.8n)
+vrd5 rd_src5 0 pulse(0 {vdd} 3.32u 200p 200p 299.8n)
+vrd6 rd_src6 0 pulse(0 {vdd} 3.74u 200p 200p 299.8n)
+vrd7 rd_src7 0 pulse(0 {vdd} 4.16u 200p 200p 299.8n)
+vrd8 rd_src8 0 pulse(0 {vdd} 4.58u 200p 200p 299.8n)
+vrd9 rd_src9 0 pulse(0 {vdd} 5.00u 200p 200p 299.8n)
+vrd10 rd_src10 0 pulse(0 {vdd} 5.42u 200p 200p 299.8n)
+vrd11 rd_src11 0 pulse(0 {vdd} 5.84u 200p 200p 299.8n)
 rrd0 rd_src0 rd_in0 1k
 rrd1 rd_src1 rd_in1 1k
 rrd2 rd_src2 rd_in2 1k
@@ -94,14 +95,14 @@ cw_cmp cmp vssa 5f
 .control
 set num_threads=1
 save vbuf in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi
-tran 0.5n 5.52u
+tran 0.5n 6.30u
 
 * applied level at the sample, buffer output at the end of each read settle
 * The read value is taken as rd starts to fall, the instant the counter
 * would release the ramp.
 let t_sample = 1.1u
-let slot = 360n
-let t_read = 1.12u + slot
+let slot = 420n
+let t_read = 1.22u + 300n
 let settle = 0
 let cell = 0
 echo "cell applied_v read_v" > linearity_pairs.txt

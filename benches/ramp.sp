@@ -14,11 +14,15 @@ rlo ref_lo_src vref_lo 1k
 vhi ref_hi_src 0 0.8
 rhi ref_hi_src vref_hi 1k
 
-* bias current from mr_bias, stood in for by a source that follows its wake:
-* zero in power-down, about 5% short 0.7 us after pd falls
-iib ib vssa pwl(0 {10u*(1-wake)} 1u {10u*(1-wake)} 1.2u 5u 1.4u 8u 1.7u 9.5u 2u 10u)
+* bias on its own supply, so that i(vdda) is the ramp alone
+vddb vddb 0 {vdd}
+xbias pd ib_buf ib_comp ib vddb vssa mr_bias
 
-* power-down, released at 1 us in the wake run
+* next stages of the other two bias outputs: the mr_buf and mr_comp input diodes
+xload_buf ib_buf ib_buf vddb vddb sky130_fd_pr__pfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_comp ib_comp ib_comp vddb vddb sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* power-down of bias and ramp, released at 1 us in the wake run
 vpd pd_src 0 pwl(0 {vdd*wake} 1u {vdd*wake} 1.0002u 0)
 rpd pd_src pd 1k
 

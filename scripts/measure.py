@@ -182,6 +182,7 @@ def read_pairs(path):
 def read_events(path):
     """Controller events as dicts with time_ns and kind, plus their fields."""
     layouts = {
+        "raw": ("chan", "raw", "trim"),
         "code": ("chan", "code", "trim", "offset"),
         "cal_done": ("trim", "offset"),
         "cal_fail": ("trim", "offset"),

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it:
+headroom, range, stability and start-up at the worst corner, the controller's
+sequences and the CPU time of the longest run. Each finding below was fixed in
+the plan. A second reading of the plan found cases D1 to D4, which are handled
+as listed. The last column names the test or run that covers each case; a row
+marked pending is printed by CI from ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A ramp current taken from the beta multiplier gives an untrimmed slope of
+       0.55 to 0.63 of nominal at ss_cold and 1.5 to 1.7 at ff_hot, outside a
+       0.7 to 1.3 trim range, so the search saturates and 0.8 V reads 511.
+     - A small loop forces a reference of at least 0.4 V across a res_high_po
+       and the DAC mirrors that current, so the slope follows 1/(R Cr).
+     - stability (vi_pm_deg), ramp (slope_share per corner), capture
+       (slope_untrimmed_share)
+   * - R2
+     - high
+     - A bias that settles in 2 us misses the 1 us wake window, and the first
+       ramp, released at 1.38 us on a rising current, reads full scale high.
+     - The bias settles within 5 % in 0.7 us from pd release, and the ramp
+       current is within 0.05 % at the first release.
+     - startup (pd_settle_us), ramp (wake_err_pct), capture (bias_up_us,
+       ramp_wake_err_pct, err_full_lsb on the first channel)
+   * - R3
+     - high
+     - At ss_cold a ref_hi read puts 0.75 V on the bus, which pushes the tail of
+       the lvt pair (threshold near 0.69 V) into triode.
+     - A MIM on the bus sets Cb near 0.2 pF and the read gain near 0.83, so full
+       scale reaches the buffer at 0.70 V.
+     - linearity (a1, nl_pct), stability at ss_cold, capture
+   * - R4
+     - medium
+     - A 1/0.15 write switch barely conducts at 0.8 V and ss_cold, so ref_hi
+       needs about 490 ns to recover from a read.
+     - T_TRACK of 25 cycles between calibration steps, a 4/0.15 write switch and
+       a transmission-gate read switch.
+     - capture at ss_cold (calibration on transistors), linearity
+   * - R5
+     - medium
+     - The search worked in the committed trim, so pd in a step left a
+       half-searched trim with cal_done high, a search from 0x7F could not reach
+       0xFE, and cal_load changed the slope during a count.
+     - The search runs in a working register from zero, trim and offset are
+       committed together, cal_done falls at the start, pd aborts and keeps the
+       committed codes, and cal_load is ignored while busy.
+     - tests/logic (pd in each step, cal_load in a count, 0x7F to 0xFE)
+   * - R6
+     - medium
+     - A comparator stuck low or high still commits codes, and every later code
+       reads 0 or garbage with code_valid.
+     - Commit only a plausible result: mean raw_lo 4 to 32, final span within
+       256 ± 3, no over-range in the last step, trim neither 0 nor 255.
+       Otherwise cal_fail rises.
+     - tests/logic (stuck high, stuck low, saturated trim, span limits)
+   * - R7
+     - medium
+     - The droop of the last of ten rails, read about 60 us after sampling, is
+       0.3 LSB at ff_hot with 10 pA of leakage, and the error budget tops 1 LSB.
+     - Storage-node leakage of at most 4 pA at ff_hot, and a droop line of
+       0.15 LSB.
+     - hold (droop_lsb, droop_60us_lsb)
+   * - R8
+     - medium
+     - A single-stage buffer into 0.1 pF has at least 0.1 LSB of kT/C noise at
+       85 C, and the one ref_lo conversion behind the offset adds its own.
+     - 2 pF on vbuf, a band-limited preamp, and the offset from the rounded
+       mean of four ref_lo conversions.
+     - noise (vn_lsb, an estimate from .noise), tests/logic (offset rounding)
+   * - R9
+     - low
+     - With clk straight into the latch, 20 fF toggling at 50 MHz draws 2 uA in
+       power-down.
+     - The latch clock passes an and2 gated by a_en.
+     - powerdown (ipd_ua with clk running)
+   * - D1
+     - high
+     - A capture pulsed while awake, right after the previous one, let wr fall
+       about one cycle after tracking resumed, so a cell that gave charge to the
+       bus read some 35 LSB low.
+     - Every capture tracks for T_WAKE = 50 cycles before wr falls, whether or
+       not it starts from power-down.
+     - tests/logic (back-to-back captures hold wr high for 50 cycles)
+   * - D2
+     - medium
+     - Trim and offset rounded ref_lo differently, so noise could leave the
+       committed span at 255 while the search saw 256, and 0.8 V read 2 LSB low.
+     - After the offset reads, ref_hi is converted once more at the final trim
+       and the trim moves one step towards a span of 256 before the commit.
+     - tests/logic (final span check, step direction)
+   * - D3
+     - medium
+     - Each cell's 1 pF drawn as one capacitor on a 4 x 4 grid puts no cell at
+       the centre, so an oxide gradient gives every cell its own read gain.
+     - Each cell's capacitor is two 0.5 pF halves (CSA, CSB in mr_cell), to be
+       placed point-symmetrically about the array centre with dummies around.
+     - schematic only; the drawn core is pending (mr_core_layout)
+   * - D4
+     - medium
+     - Whether capture overrides pd, and what pd does to a running capture, was
+       open, so a controller could ignore capture in power-down or finish a
+       capture under pd.
+     - pd has priority: while high it aborts a capture or calibration and
+       blocks new ones. capture and cal need pd low.
+     - tests/logic (pd during the third of ten conversions, capture under pd)

@@ -1,0 +1,100 @@
+# modramp
+
+modramp is a self-calibrating, duty-cycled telemetry digitiser for a
+power-management chip on SKY130. It samples ten rails at one instant into twelve
+voltage-mode memory cells, two of which hold the 0.2 V and 0.8 V references, and
+converts them one at a time with an 8-bit single-slope ADC. Between captures the
+analog blocks are powered down and the controller keeps its trim and offset
+codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
+256.
+
+```
+ in[9:0], vref_lo, vref_hi
+      |
+ +----v------------------ mr_core -----------------------+
+ | 12 x mr_cell: 4/0.15 write switch + 2/0.15 dummy,     |
+ |   2 x 0.5 pF MIM, transmission-gate read --> bus      |
+ |   bus MIM (Cb about 0.2 pF), precharge to vref_lo     |
+ |                     mr_buf (unity, folded cascode)    |
+ +---------------------------|---------------------------+
+                             v vbuf (2 pF MIM)
+ mr_ramp: V-to-I loop over res_high_po, 8-bit trim DAC --> Cr
+          ramp --> mr_comp (preamp + latch) --> cmp
+ mr_bias: beta multiplier with start-up and power-down
+ mr_ctrl: wake, sample, precharge, read, count, calibrate
+```
+
+## Results
+
+RESULTS_TABLE
+
+## How it works
+
+A capture starts with every cell tracking its input for 50 cycles at 50 MHz.
+wr then falls on all twelve cells together and the dummy switches take back the
+write switches' channel charge. Each enabled cell is then read in turn: the bus
+is held at vref_lo, the cell's read gate closes, the cell shares its charge with
+the bus (read gain a1 = Cs / (Cs + Cb), about 0.82) and the buffer settles for
+15 cycles. The ramp is then released and the controller counts cycles until the
+latch reports the ramp above the buffer output. The code is that count less the
+offset code, so the 0.2 V reference converts to 0.
+
+Calibration trims the ramp so that the two reference cells lie 256 counts
+apart, searching bit 7 down to bit 0 in a working register, and takes the offset
+as the rounded mean of four ref_lo conversions. It then converts ref_hi once more
+at the final trim and moves the trim one step towards a span of 256. The result
+is committed only if it is plausible, otherwise cal_fail rises and the old codes
+stay. pd has priority over everything: while it is high the analog blocks are
+off, a capture or calibration in progress is dropped and no new one starts.
+
+| Port | Dir | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | controller and interface drivers |
+| in[9:0] | in | rails, 0.2 to 0.8 V |
+| vref_lo, vref_hi | in | 0.2 V and 0.8 V references |
+| clk | in | 50 MHz |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down, has priority over capture and cal |
+| capture | in | start a capture (pd must be low) |
+| cal | in | start a calibration (pd must be low) |
+| chan_en[11:0] | in | cells converted in a capture (10 is ref_lo, 11 is ref_hi) |
+| cal_load, trim_in[7:0], offset_in[7:0] | in | load stored codes, ignored while busy |
+| code[8:0], code_chan[3:0], code_valid | out | result, its cell, one-cycle strobe |
+| busy, cal_done, cal_fail | out | status |
+| trim[7:0], offset[7:0] | out | committed calibration codes |
+
+## Files
+
+| Path | Content |
+|---|---|
+| xschem/ | leaf cells: mr_cell, mr_buf, mr_comp, mr_ramp, mr_bias |
+| spice/ | mr_core (array, bus, buffer, drivers) and mr_top (the analog macro) |
+| rtl/ | controller mr_ctrl and its ngspice co-simulation wrapper |
+| benches/ | ngspice decks, one per bench |
+| scripts/ | post-processing of the capture and linearity benches |
+| tests/ | controller test in Icarus, script tests, planted faults |
+| signoff/ | sign-off configuration, locked limits and the open items |
+| doc/ | design review and design failures |
+
+## Build and test
+
+`make` netlists the cells, compiles the controller for co-simulation and runs a
+capture of all ten rails at typical, which prints the codes. `make test` builds
+everything from source, runs the controller test in Icarus and the script tests,
+then `signoff run` on each configuration in signoff/, and prints
+`signoff/pending`. `.ci/run` installs what the build needs and calls
+`make test`.
+
+The project needs `signoff`, the sign-off tool of this design flow, together
+with ngspice 45, xschem, Icarus Verilog, Yosys and the sky130A kit under
+`$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+The references are F. Vautrin, "Contribution to the optimisation of fast,
+low-noise analog memories in submicron technologies" (doctoral thesis,
+Université Louis Pasteur, Strasbourg, 2000), for the voltage-mode cell and the
+cubic NL measure (chapter I section C.4, chapter II), and H. Athmani, "Design of
+analog circuits" (Magister thesis, University of Batna 2), chapter 1, for the
+sample-and-hold error sources.
