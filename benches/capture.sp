@@ -1,8 +1,12 @@
 modramp capture: self-calibration, power-down with trim held, wake and capture
 
-.options klu
+* KLU and device bypass cut the CPU time of this run by about a third. Over
+* the first 8 us at tt the raw counts matched a run without them.
+.options klu bypass=1
+
+* pd rises after the longest plausible calibration, 3784 cycles from cal
 .param all_rails=0
-.param t_pd=69u t_release=70u
+.param t_pd=76.5u t_release=77.5u
 .param t_stop={t_release + 16u + all_rails*55u}
 .csparam t_pd={t_pd}
 .csparam t_release={t_release}

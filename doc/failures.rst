@@ -25,9 +25,10 @@ Gain stall
 
 Gain and linearity near 0.2 V
    The DC loop gain at 0.2 V is 39 dB at tt, 28 dB at ff_hot and 50 dB at
-   ss_cold, against 61 to 65 dB at 0.45 and 0.70 V, and the buffer's own NL is
-   0.26 % at ff_hot against 0.07 % at tt. The output stack runs out of headroom
-   near 0.2 V. Open: the cure is a lower cascode bias on the output branch.
+   ss_cold, against 61 to 65 dB at 0.45 and 0.70 V. At ff_hot the buffer's
+   offset grows from about 0.3 mV mid-range to 1.86 mV at 0.2 V, and its own NL
+   is 0.26 % against 0.07 % at tt. The output stack is the likely cause, as it
+   has the least headroom at 0.2 V, but this has not been confirmed. Open.
 
 Memory array (mr_cell, mr_core, mr_ctrl)
 ----------------------------------------
@@ -44,17 +45,15 @@ Short precharge at ss_cold
    precharge, and the next cell read 1.1 mV low. T_PRE went from 3 to 5 cycles.
 
 Level-dependent write pedestal
-   The write pedestal falls from 1.66 to 0.16 mV across 0.25 to 0.8 V at tt and
+   The write pedestal fell from 1.66 to 0.16 mV across 0.25 to 0.8 V at tt and
    from 2.36 to 0.57 mV at ff_hot, because the switch's channel charge follows
-   its body-effected threshold. The write alone gives 0.13 % NL at tt and
-   0.19 % at ff_hot. A CMOS write switch with pfet dummy was tried and was no
-   better (0.15 % and 0.22 %). Open.
-
-Power-down leakage of the core drivers
-   The read, precharge and write drivers in mr_core used pfet_01v8 at
-   L = 0.15, which leaks about 52 nA per um at ff_hot. They drew 0.87 uA of
-   1.25 uA in power-down. Every driver pfet is now pfet_01v8_hvt, and the
-   macro draws 0.38 uA at ff_hot.
+   its body-effected threshold. With a 4/0.15 write switch the write alone gave
+   0.13 % NL at tt and 0.19 % at ff_hot, and cell and buffer together 0.20 % at
+   tt. A CMOS write switch with a pfet dummy was tried and was no better. The
+   switch was halved to 2/0.15 with a 1/0.15 dummy, which gives 0.150 % at tt
+   and 0.043 % at ss_cold through cell and buffer, and still tracks 100 mV to
+   1/4 LSB in 377 ns at ss_cold (track bench), inside the 500 ns of T_TRACK.
+   At ff_hot NL is 0.44 %, most of it from the buffer near 0.2 V.
 
 Ramp (mr_ramp)
 --------------

@@ -13,18 +13,18 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=rd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=rd_b}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MW W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MW W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=wr}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vssa}
-T {W/L 4/0.15: body-effected Vth near 0.95 V at 0.8 V and ss_cold, so width buys the track time} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MD W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 2/0.15: recovers 100 mV to 1/4 LSB in 380 ns at 0.8 V and ss_cold, within T_TRACK} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MD W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=s}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=wr_b}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vssa}
-T {W/L 2/0.15: half-width dummy takes back the channel charge MW gives s} 340 40 0 0 0.2 0.2 {}
+T {W/L 1/0.15: half-width dummy takes back the channel charge MW gives s} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSA model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 30 0 1 {name=l10 sig_type=std_logic lab=vssa}

@@ -247,6 +247,22 @@ module mr_ctrl_tb;
         check(valid_count == n, $sformatf("%0d codes, expected %0d", valid_count, n));
     endtask
 
+    // one calibration, checked against the codes and flags it must leave
+    task automatic cal_and_expect(input int t, input int o, input bit done, input bit fail);
+        int cycles;
+        run_cal(cycles);
+        expect_codes(t, o, done, fail);
+    endtask
+
+    // one capture of the given cells, checked against want
+    task automatic capture_and_check(input logic [11:0] mask);
+        int cycles;
+        valid_count = 0;
+        pulse_capture(mask);
+        wait_idle(6000, cycles);
+        expect_capture(mask);
+    endtask
+
     // rail inputs in LSB, and the codes that they must give with the span at 256
     task automatic set_levels(input int l0, l1, l2, l3, l4, l5, l6, l7, l8, l9);
         level[0] = l0; level[1] = l1; level[2] = l2; level[3] = l3; level[4] = l4;
@@ -347,16 +363,13 @@ module mr_ctrl_tb;
         finish_case("cal_normal");
 
         set_model(42200, 64, 12);
-        run_cal(cycles);
-        expect_codes(8'h65, 12, 1'b1, 1'b0);
+        cal_and_expect(8'h65, 12, 1'b1, 1'b0);
         finish_case("cal_final_step_up");
 
         set_model(102400, 256, 4);
-        run_cal(cycles);
-        expect_codes(8'h90, 4, 1'b1, 1'b0);
+        cal_and_expect(8'h90, 4, 1'b1, 1'b0);
         set_model(102400, 256, 32);
-        run_cal(cycles);
-        expect_codes(8'h90, 32, 1'b1, 1'b0);
+        cal_and_expect(8'h90, 32, 1'b1, 1'b0);
         finish_case("cal_offset_limits_pass");
 
         // The offset reads see ref_lo drift from the search, which moves the
@@ -364,32 +377,26 @@ module mr_ctrl_tb;
         set_model(102400, 256, 12);
         lo_shift = 1;
         lo_shift_from = 18;
-        run_cal(cycles);
-        expect_codes(8'h8f, 13, 1'b1, 1'b0);
+        cal_and_expect(8'h8f, 13, 1'b1, 1'b0);
         finish_case("cal_offset_rounding");
 
         lo_shift = 3;
         lo_shift_from = 16;
-        run_cal(cycles);
-        expect_codes(8'h8f, 15, 1'b1, 1'b0);
+        cal_and_expect(8'h8f, 15, 1'b1, 1'b0);
         lo_shift = -3;
-        run_cal(cycles);
-        expect_codes(8'h91, 9, 1'b1, 1'b0);
+        cal_and_expect(8'h91, 9, 1'b1, 1'b0);
         finish_case("cal_span_window_pass");
 
         load_codes(8'h5a, 8'd9);
         lo_shift = 4;
-        run_cal(cycles);
-        expect_codes(8'h5a, 9, 1'b0, 1'b1);
+        cal_and_expect(8'h5a, 9, 1'b0, 1'b1);
         lo_shift = -4;
-        run_cal(cycles);
-        expect_codes(8'h5a, 9, 1'b0, 1'b1);
+        cal_and_expect(8'h5a, 9, 1'b0, 1'b1);
         finish_case("cal_span_window_fail");
 
         // pd in each search step, the offset reads and the final check
         set_model(102400, 256, 12);
-        run_cal(cycles);
-        expect_codes(8'h90, 12, 1'b1, 1'b0);
+        cal_and_expect(8'h90, 12, 1'b1, 1'b0);
         set_model(42200, 64, 12);
         for (int step = 0; step < 8; step++)
             abort_cal(2 * step + 1, step % 2 ? 3 : 20, 11, $sformatf("pd_abort_bit%0d", 7 - step));
@@ -397,14 +404,12 @@ module mr_ctrl_tb;
         abort_cal(18, 10, 10, "pd_abort_offset_third");
         abort_cal(20, 10, 11, "pd_abort_final_check");
 
-        run_cal(cycles);
-        expect_codes(8'h65, 12, 1'b1, 1'b0);
+        cal_and_expect(8'h65, 12, 1'b1, 1'b0);
         finish_case("cal_after_aborts");
 
         // cal_load during counts
         set_model(102400, 256, 12);
-        run_cal(cycles);
-        expect_codes(8'h90, 12, 1'b1, 1'b0);
+        cal_and_expect(8'h90, 12, 1'b1, 1'b0);
         set_levels(0, 1, 128, 255, 256, 287, 288, 300, -5, 60);
         check_wake = 1'b1;
         valid_count = 0;
@@ -441,8 +446,7 @@ module mr_ctrl_tb;
         // recalibration from 7f towards fe
         load_codes(8'h7f, 8'd10);
         set_model(130560, 256, 12);
-        run_cal(cycles);
-        expect_codes(8'hfe, 12, 1'b1, 1'b0);
+        cal_and_expect(8'hfe, 12, 1'b1, 1'b0);
         finish_case("recal_7f_to_fe");
 
         // implausible results keep the old codes
@@ -463,36 +467,23 @@ module mr_ctrl_tb;
 
         // back-to-back captures
         set_model(102400, 256, 12);
-        run_cal(cycles);
-        expect_codes(8'h90, 12, 1'b1, 1'b0);
+        cal_and_expect(8'h90, 12, 1'b1, 1'b0);
         check_wake  = 1'b1;
         wake_checks = 0;
         set_levels(10, 20, 30, 40, 50, 60, 70, 80, 90, 100);
-        valid_count = 0;
-        pulse_capture(12'h3ff);
-        wait_idle(6000, cycles);
         set_want(10, 20, 30, 40, 50, 60, 70, 80, 90, 100);
-        expect_capture(12'h3ff);
+        capture_and_check(12'h3ff);
 
         set_levels(200, 100, 50, 25, 12, 6, 3, 1, 0, 255);
-        valid_count = 0;
-        pulse_capture(12'hfff);
-        wait_idle(6000, cycles);
         set_want(200, 100, 50, 25, 12, 6, 3, 1, 0, 255);
-        expect_capture(12'hfff);
+        capture_and_check(12'hfff);
 
         set_levels(5, 250, 7, 0, 0, 0, 0, 0, 0, 0);
-        valid_count = 0;
-        pulse_capture(12'h005);
-        wait_idle(6000, cycles);
         set_want(5, 250, 7, 0, 0, 0, 0, 0, 0, 0);
-        expect_capture(12'h005);
+        capture_and_check(12'h005);
 
-        valid_count = 0;
-        pulse_capture(12'h002);
-        wait_idle(6000, cycles);
         want[1] = 250;
-        expect_capture(12'h002);
+        capture_and_check(12'h002);
         check(wake_checks == 4, $sformatf("%0d wake checks for 4 captures", wake_checks));
         check_wake = 1'b0;
         finish_case("back_to_back_wake");

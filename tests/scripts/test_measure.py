@@ -173,9 +173,11 @@ class Files(unittest.TestCase):
 
     def test_events(self):
         write(self.folder.name, "events.txt",
-              "100.5 cal_done 128 12\n\n2000 pd 1\n3000 wr_fall\n4000 code 1 130 128 12\n")
+              "100.5 cal_done 128 12\n\n2000 pd 1\n3000 wr_fall\n4000 code 1 130 128 12\n"
+              "5000 raw 11 268 200\n")
         events = measure.read_events(self.path("events.txt"))
-        self.assertEqual([e["kind"] for e in events], ["cal_done", "pd", "wr_fall", "code"])
+        self.assertEqual([e["kind"] for e in events], ["cal_done", "pd", "wr_fall", "code", "raw"])
+        self.assertEqual(events[4]["raw"], 268)
         self.assertEqual(events[3]["chan"], 1)
         self.assertEqual(events[3]["code"], 130)
         self.assertEqual(events[0]["time_ns"], 100.5)
@@ -185,7 +187,8 @@ class Files(unittest.TestCase):
                      "100 code 1 13x 128 12\n",
                      "abc cal_done 1 2\n",
                      "100 calibrated 1 2\n",
-                     "100 pd 2\n"]:
+                     "100 pd 2\n",
+                     "100 raw 11 268\n"]:
             write(self.folder.name, "events.txt", text)
             with self.subTest(text=text), self.assertRaises(MeasureError):
                 measure.read_events(self.path("events.txt"))
