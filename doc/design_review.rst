@@ -45,9 +45,9 @@ marked pending is printed by CI from ``signoff/pending``.
      - medium
      - A 1/0.15 write switch barely conducts at 0.8 V and ss_cold, so ref_hi
        needs about 490 ns to recover from a read.
-     - T_TRACK of 25 cycles between calibration steps, a 4/0.15 write switch and
-       a transmission-gate read switch.
-     - capture at ss_cold (calibration on transistors), linearity
+     - T_TRACK of 25 cycles between calibration steps, a 2/0.15 write switch that
+       recovers a read in 377 ns at ss_cold, and a transmission-gate read switch.
+     - capture at ss_cold (calibration on transistors), track (track_ns), linearity
    * - R5
      - medium
      - The search worked in the committed trim, so pd in a step left a

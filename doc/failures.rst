@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building modramp, with its cause and the fix.
-Figures are from the schematic unless an entry says otherwise.
+Every figure here is from the schematic, taken from single-bench runs
+(``signoff sim signoff/modramp.toml BENCH --corner C``) or scratch decks of one
+block made while the fix was developed, unless the entry names the CI run.
 
 Buffer (mr_buf)
 ---------------
@@ -123,3 +125,21 @@ Slow failure path
    With a comparator stuck low every conversion runs to N_MAX, so a failing
    calibration takes about 140 us before cal_fail rises. The result is right,
    and the path was left as it is.
+
+Capture bench
+-------------
+
+Slow capture runs
+   The capture run, then 86 us of transient with the controller in the loop,
+   took 23 minutes at tt on its own, and the sign-off run with eight such runs
+   side by side also took 23 minutes, which left little of the 30 minutes for
+   CI. Each 8 us of transient took about 25,800 time points and 117,000 Newton
+   iterations on 2,194 equations. KLU and device bypass cut the CPU time by
+   about a third with the same counts, and the CI run of commit 353d4e3 took
+   862 s in all.
+
+Calibration at risk of a pd abort
+   pd was first raised at a fixed 69 us. In the CI run of commit 353d4e3
+   calibration ended between 64.8 and 66.9 us at every corner and seed, but the longest plausible calibration
+   takes 3784 cycles (75.7 us), and a slower one would have been aborted by
+   pd. pd now rises at 76.5 us.

@@ -71,7 +71,7 @@ C {lab_pin.sym} 280 170 0 1 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 240 200 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 230 0 1 {name=l39 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 200 0 1 {name=l40 sig_type=std_logic lab=vssa}
-T {W/L 34.3/2: 10 uA diode, 1/3.5 of each sink} 300 240 0 0 0.2 0.2 {}
+T {W/L 51.4/3: 10 uA diode, 1/3.5 of each sink} 300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPNC W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l41 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 500 0 0 0 {name=l42 sig_type=std_logic lab=ib}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 800 170 0 1 {name=l53 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 760 200 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 230 0 1 {name=l55 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 800 200 0 1 {name=l56 sig_type=std_logic lab=vssa}
-T {W/L 34.3/2: 10 uA copy of vbn for vbpc} 820 240 0 0 0.2 0.2 {}
+T {W/L 51.4/3: 10 uA copy of vbn for vbpc} 820 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPT W=120 L=1 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l57 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1280 0 0 0 {name=l58 sig_type=std_logic lab=ib}

@@ -26,7 +26,41 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one CI run, `.ci/run` on a clean clone of commit
+353d4e3 (862 s wall on 8 cores), and all are from the schematic: every block is
+simulated as transistors from its xschem netlist with estimated wire loads, and
+no layout is drawn yet. The worst value over the corners tt, ss_cold and ff_hot
+(and five mismatch seeds at tt where the row asks for them) is given. signoff's
+verdict for that run was SIGNOFF OPEN, with every miss listed in
+`signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | ff_hot | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | ff_hot | met |
+| First valid code after pd release (wake_first_code) | 8 us | 6.89 us | ff_hot | met |
+| Cells sampled (wake_sampled) | 10 | 10 | all | met |
+| Trim held through power-down (wake_trim_held) | 1 | 1 | all | met |
+| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.061 us | ss_cold | met |
+| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 0 LSB | tt | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | tt seed 1 | met |
+| 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | met |
+| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.62 mV | ff_hot | reported |
+| Pattern read-back (array_pattern) | 12 cells | 12 | all | met |
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.443 %FS | ff_hot | missed (tt 0.150, ss_cold 0.043) |
+| Droop over 100 us (hold_droop) | 1 LSB | 0.21 LSB | ff_hot | met |
+| Buffer phase margin (buffer_phase_margin) | 60 deg | 66.0 deg | ff_hot | met |
+| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 85.4 deg | ss_cold | met |
+| Bias start-up, supply ramp and pd (bias_startup) | 2 us | 1.02 us | ss_cold | met |
+| Analog current while converting (active_current) | 600 uA | 260 uA | tt | met |
+| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.38 uA | ff_hot | met |
+| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.143 LSB | ff_hot | met |
+| cal_time, cal_inl, model_agreement, logic_bench, logic_reset, flow_* | | | | not built |
+
+The codes of that run were exactly 256, 128 and 0 for 0.8 V, 0.5 V and ref_lo
+at tt, ss_cold and ff_hot, except 127 and 1 for 0.5 V and ref_lo at ff_hot. The
+untrimmed ramp slope (trim 0x80) was 0.81, 1.03 and 1.34 of nominal at ss_cold,
+tt and ff_hot, inside the trim range. The planted start-up fault was caught.
 
 ## How it works
 
