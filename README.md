@@ -93,7 +93,7 @@ off, a capture or calibration in progress is dropped and no new one starts.
 | capture | in | start a capture (pd must be low) |
 | cal | in | start a calibration (pd must be low) |
 | chan_en[11:0] | in | cells converted in a capture (10 is ref_lo, 11 is ref_hi) |
-| cal_load, trim_in[7:0], offset_in[7:0] | in | load stored codes, ignored while busy |
+| cal_load, trim_in[7:0], offset_in[7:0] | in | load stored codes, also in power-down, ignored while busy |
 | code[8:0], code_chan[3:0], code_valid | out | result, its cell, one-cycle strobe |
 | busy, cal_done, cal_fail | out | status |
 | trim[7:0], offset[7:0] | out | committed calibration codes |
