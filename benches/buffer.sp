@@ -53,27 +53,16 @@ let ipd = -i_off * 1e6
 echo iq_ua = $&iq
 echo ipd_ua = $&ipd
 
-* transfer from 0.2 V to 0.70 V, cubic fit around 0.45 V
+* offset along the bus range; linearity is judged through cell and buffer in
+* the linearity bench
 save inp out
-dc vbus 0.2 0.7 0.01
-let s = v(inp) - 0.45
-let y = v(out)
-let m2 = mean(s * s)
-let m4 = mean(s * s * s * s)
-let p2 = s * s - m2
-let p3 = s * s * s - s * m4 / m2
-let b0 = mean(y)
-let b1 = mean(y * s) / m2
-let b2 = mean(y * p2) / mean(p2 * p2)
-let b3 = mean(y * p3) / mean(p3 * p3)
-let a1 = b1 - b3 * m4 / m2
-let a0 = b0 - b2 * m2
-let bend = abs(b2 * s * s + b3 * s * s * s)
-let offset = (a0 - 0.45) * 1e3
-let gainerr = (a1 - 1) * 100
-let nl = vecmax(bend) / (a1 * 0.6) * 100
-echo offset_mv = $&offset
-echo gain_err_pct = $&gainerr
-echo nl_pct = $&nl
+dc vbus 0.2 0.7 0.25
+let offset = (v(out) - v(inp)) * 1e3
+let offset_020_mv = offset[0]
+let offset_045_mv = offset[1]
+let offset_070_mv = offset[2]
+echo offset_020_mv = $&offset_020_mv
+echo offset_045_mv = $&offset_045_mv
+echo offset_070_mv = $&offset_070_mv
 .endc
 .end

@@ -60,7 +60,9 @@ vcap capture 0 pwl(0 0 {t_release+25n} 0 {t_release+25.1n} {vddd} {t_release+65n
 * chan_en: in[0], in[1] and ref_lo, all ten rails with all_rails=1
 aadc [clk rst_n pd capture cal low cmp low high rails rails rails rails rails rails rails rails high high low low low low low low low low low low low low low low low low]
 + [d_clk d_rst_n d_pd d_capture d_cal d_cal_load d_cmp d_chan_en11 d_chan_en10 d_chan_en9 d_chan_en8 d_chan_en7 d_chan_en6 d_chan_en5 d_chan_en4 d_chan_en3 d_chan_en2 d_chan_en1 d_chan_en0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_offset_in7 d_offset_in6 d_offset_in5 d_offset_in4 d_offset_in3 d_offset_in2 d_offset_in1 d_offset_in0] adc
-.model adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p)
+* One threshold, so that the bridge never passes an unknown level: Verilog
+* takes a step from 0 through x to 1 as two rising edges.
+.model adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
 
 * controller
 actrl [d_clk d_rst_n d_pd d_capture d_cal d_cal_load d_cmp d_chan_en11 d_chan_en10 d_chan_en9 d_chan_en8 d_chan_en7 d_chan_en6 d_chan_en5 d_chan_en4 d_chan_en3 d_chan_en2 d_chan_en1 d_chan_en0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_offset_in7 d_offset_in6 d_offset_in5 d_offset_in4 d_offset_in3 d_offset_in2 d_offset_in1 d_offset_in0]
@@ -134,8 +136,6 @@ meas tran held_6 find v(xtop.xcore.xc6.s) at=$&t_held
 meas tran held_7 find v(xtop.xcore.xc7.s) at=$&t_held
 meas tran held_8 find v(xtop.xcore.xc8.s) at=$&t_held
 meas tran held_9 find v(xtop.xcore.xc9.s) at=$&t_held
-let pedestal_mv = (held_1 - in_1) * 1e3
-echo "pedestal_mv = $&pedestal_mv"
 
 * bias current within 5% after the release
 let ibias = @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
@@ -154,12 +154,16 @@ meas tran t_cal_b when v(xtop.ramp)=0.6 rise=1 td=300n
 let slope_untrimmed_share = 0.3 / (t_cal_b - t_cal_a) / nominal
 echo "slope_untrimmed_share = $&slope_untrimmed_share"
 
-* ramp current error at the first release after the wake, against the second ramp
+* ramp current error at the first release after the wake
+* The first ramp (in[0], 0.8 V) is timed against the last ramp of the
+* calibration (ref_hi at the committed trim). Both end near 0.70 V, so the
+* stretch from 0.25 to 0.60 V lies equally far from both decisions.
+let ramp_cal = v(xtop.ramp) * (time lt t_pd)
+meas tran t_settled_a when ramp_cal=0.25 rise=last
+meas tran t_settled_b when ramp_cal=0.60 rise=last
 meas tran t_first_a when v(xtop.ramp)=0.25 rise=1 td=$&t_release
-meas tran t_first_b when v(xtop.ramp)=0.40 rise=1 td=$&t_release
-meas tran t_second_a when v(xtop.ramp)=0.25 rise=2 td=$&t_release
-meas tran t_second_b when v(xtop.ramp)=0.40 rise=2 td=$&t_release
-let ramp_wake_err_pct = ((t_second_b - t_second_a) / (t_first_b - t_first_a) - 1) * 100
+meas tran t_first_b when v(xtop.ramp)=0.60 rise=1 td=$&t_release
+let ramp_wake_err_pct = ((t_settled_b - t_settled_a) / (t_first_b - t_first_a) - 1) * 100
 echo "ramp_wake_err_pct = $&ramp_wake_err_pct"
 
 * analog supply current while converting

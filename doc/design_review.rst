@@ -5,7 +5,9 @@ The plan was reviewed before design work by working concrete cases through it:
 headroom, range, stability and start-up at the worst corner, the controller's
 sequences and the CPU time of the longest run. Each finding below was fixed in
 the plan. A second reading of the plan found cases D1 to D4, which are handled
-as listed. The last column names the test or run that covers each case; a row
+as listed. The figures in the case and fix columns are hand figures of the
+review, worked from the plan and the kit's model files, except where a bench
+is named. The last column names the test or run that covers each case; a row
 marked pending is printed by CI from ``signoff/pending``.
 
 .. list-table::
@@ -46,7 +48,8 @@ marked pending is printed by CI from ``signoff/pending``.
      - A 1/0.15 write switch barely conducts at 0.8 V and ss_cold, so ref_hi
        needs about 490 ns to recover from a read.
      - T_TRACK of 25 cycles between calibration steps, a 2/0.15 write switch that
-       recovers a read in 377 ns at ss_cold, and a transmission-gate read switch.
+       recovers a read in 377 ns at ss_cold (track bench, schematic), and a
+       transmission-gate read switch.
      - capture at ss_cold (calibration on transistors), track (track_ns), linearity
    * - R5
      - medium

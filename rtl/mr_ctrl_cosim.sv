@@ -19,17 +19,8 @@ module mr_ctrl_cosim (
     logic [11:0] chan_en;
     logic [7:0]  trim_in, offset_in;
 
-    // The bridge passes an input through x on its way between levels, and a
-    // step from 0 through x to 1 is two rising edges in Verilog, so every
-    // input is read as 1 only when it is exactly 1.
-    logic [18:0] control;
-    logic [15:0] codes;
-
-    for (genvar k = 0; k < 19; k++) assign control[k] = control_in[k] === 1'b1;
-    for (genvar k = 0; k < 16; k++) assign codes[k] = codes_in[k] === 1'b1;
-
-    assign {clk, rst_n, pd, capture, cal, cal_load, cmp, chan_en} = control;
-    assign {trim_in, offset_in} = codes;
+    assign {clk, rst_n, pd, capture, cal, cal_load, cmp, chan_en} = control_in;
+    assign {trim_in, offset_in} = codes_in;
 
     logic        a_en, wr, pre, ramp_go, code_valid, busy, cal_done, cal_fail;
     logic [11:0] rd;

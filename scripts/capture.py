@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure import (LSB, MeasureError, code_error_lsb, read_events, read_figures,
+from measure import (LSB, MeasureError, code_error_lsb, post_main, read_events, read_figures,
                      worst)
 
 CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": 10}
@@ -38,25 +38,14 @@ def measure(folder):
     figures["cells_sampled"] = sum(
         1 for k in range(10) if abs(log[f"held_{k}"] - log[f"in_{k}"]) <= 6 * LSB)
     figures["trim_held"] = int(all(e["trim"] == committed_trim for e in codes))
+    figures["pedestal_mv"] = (log["held_1"] - log["in_1"]) * 1e3
     return figures, codes
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("capture: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures, codes = measure(folder)
-    except MeasureError as error:
-        print(f"capture: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for event in codes:
-        print(f"code_{event['chan']} = {event['code']}")
-    return 0
+def figure_lines(folder):
+    figures, codes = measure(folder)
+    return list(figures.items()) + [(f"code_{e['chan']}", e["code"]) for e in codes]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("capture", figure_lines))

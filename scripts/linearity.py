@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure import (MeasureError, cells_on_line, cubic_fit, fit_residual_pct,
+from measure import (MeasureError, cells_on_line, cubic_fit, fit_residual_pct, post_main,
                      nonlinearity_pct, read_pairs)
 
 CELLS = 12
@@ -24,20 +24,5 @@ def measure(folder):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("linearity: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("linearity", lambda folder: measure(folder).items()))

@@ -1,7 +1,9 @@
 """Fits and error figures for the modramp benches."""
 
 import math
+import os
 import re
+import sys
 
 FULL_SCALE = 0.6
 LSB = FULL_SCALE / 256
@@ -207,3 +209,21 @@ def read_events(path):
             raise MeasureError(f"{where}: pd level {event['level']}")
         events.append(event)
     return events
+
+
+# post scripts
+
+def post_main(name, measure_folder):
+    """Run a bench's post script: measure_folder(folder) gives name/value pairs."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = measure_folder(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in lines:
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -49,6 +49,11 @@ class Capture(unittest.TestCase):
         self.assertAlmostEqual(figures["first_code_us"], 2.5)
         self.assertEqual(figures["cells_sampled"], 10)
         self.assertEqual(figures["trim_held"], 1)
+        self.assertAlmostEqual(figures["pedestal_mv"], -1.0)
+
+    def test_pedestal_sign(self):
+        figures = self.case(run_log(held={1: 0.5025}), events(GOOD))
+        self.assertAlmostEqual(figures["pedestal_mv"], 2.5)
 
     def test_worst_first_and_last(self):
         first = self.case(run_log(), events([(12500, 0, 259), (18000, 1, 127), (23000, 10, 0)]))

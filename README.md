@@ -68,8 +68,8 @@ A capture starts with every cell tracking its input for 50 cycles at 50 MHz.
 wr then falls on all twelve cells together and the dummy switches take back the
 write switches' channel charge. Each enabled cell is then read in turn: the bus
 is held at vref_lo, the cell's read gate closes, the cell shares its charge with
-the bus (read gain a1 = Cs / (Cs + Cb), about 0.82) and the buffer settles for
-15 cycles. The ramp is then released and the controller counts cycles until the
+the bus (read gain a1 = Cs / (Cs + Cb), 0.81 in the linearity bench at tt on the
+schematic) and the buffer settles for 15 cycles. The ramp is then released and the controller counts cycles until the
 latch reports the ramp above the buffer output. The code is that count less the
 offset code, so the 0.2 V reference converts to 0.
 
