@@ -7,7 +7,7 @@ modramp capture: self-calibration, power-down with trim held, wake and capture
 * pd rises after the longest plausible calibration, 3784 cycles from cal
 .param all_rails=0
 .param t_pd=76.5u t_release=77.5u
-.param t_stop={t_release + 16u + all_rails*55u}
+.param t_stop={t_release + 22u + all_rails*55u}
 .csparam t_pd={t_pd}
 .csparam t_release={t_release}
 .csparam t_stop={t_stop}
@@ -57,8 +57,9 @@ vcal cal 0 pwl(0 0 205n 0 205.1n {vddd} 245n {vddd} 245.1n 0)
 vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd+0.1n} {vddd} {t_release} {vddd} {t_release+0.1n} 0)
 vcap capture 0 pwl(0 0 {t_release+25n} 0 {t_release+25.1n} {vddd} {t_release+65n} {vddd} {t_release+65.1n} 0)
 
-* chan_en: in[0], in[1] and ref_lo, all ten rails with all_rails=1
-aadc [clk rst_n pd capture cal low cmp low high rails rails rails rails rails rails rails rails high high low low low low low low low low low low low low low low low low]
+* chan_en: in[0], in[1], ref_lo and ref_hi, all ten rails with all_rails=1
+* ref_hi is converted last, at the committed trim, as the settled match of in[0]
+aadc [clk rst_n pd capture cal low cmp high high rails rails rails rails rails rails rails rails high high low low low low low low low low low low low low low low low low]
 + [d_clk d_rst_n d_pd d_capture d_cal d_cal_load d_cmp d_chan_en11 d_chan_en10 d_chan_en9 d_chan_en8 d_chan_en7 d_chan_en6 d_chan_en5 d_chan_en4 d_chan_en3 d_chan_en2 d_chan_en1 d_chan_en0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_offset_in7 d_offset_in6 d_offset_in5 d_offset_in4 d_offset_in3 d_offset_in2 d_offset_in1 d_offset_in0] adc
 * One threshold, so that the bridge never passes an unknown level: Verilog
 * takes a step from 0 through x to 1 as two rising edges.
@@ -155,12 +156,11 @@ let slope_untrimmed_share = 0.3 / (t_cal_b - t_cal_a) / nominal
 echo "slope_untrimmed_share = $&slope_untrimmed_share"
 
 * ramp current error at the first release after the wake
-* The first ramp (in[0], 0.8 V) is timed against the last ramp of the
-* calibration (ref_hi at the committed trim). Both end near 0.70 V, so the
+* The first ramp (in[0], 0.8 V) is timed against the last (ref_hi, 0.8 V) of
+* the same capture. Both run at the committed trim and end near 0.70 V, so the
 * stretch from 0.25 to 0.60 V lies equally far from both decisions.
-let ramp_cal = v(xtop.ramp) * (time lt t_pd)
-meas tran t_settled_a when ramp_cal=0.25 rise=last
-meas tran t_settled_b when ramp_cal=0.60 rise=last
+meas tran t_settled_a when v(xtop.ramp)=0.25 rise=last
+meas tran t_settled_b when v(xtop.ramp)=0.60 rise=last
 meas tran t_first_a when v(xtop.ramp)=0.25 rise=1 td=$&t_release
 meas tran t_first_b when v(xtop.ramp)=0.60 rise=1 td=$&t_release
 let ramp_wake_err_pct = ((t_settled_b - t_settled_a) / (t_first_b - t_first_a) - 1) * 100
