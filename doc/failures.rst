@@ -161,12 +161,18 @@ Measures on unsaved nodes
    sources are now saved too.
 
 Ramp current at the first release compared across unlike ramps
-   The capture bench compared the first ramp after the wake (in[0], which ends
-   near 0.70 V) with the second (in[1], which ends near 0.45 V) between 0.25
-   and 0.40 V. It read 0.28 % at tt and -1.02 % at ff_hot [CI 353d4e3] while
-   the first channel's code was exact. The bench now compares the first ramp
-   with the last ramp of the calibration, which ends at the same level, from
-   0.25 to 0.60 V. RAMP_WAKE_RESULT
+   The capture bench first compared the first ramp after the wake (in[0],
+   which ends near 0.70 V) with the second (in[1], which ends near 0.45 V)
+   between 0.25 and 0.40 V. It read 0.28 % at tt and -1.02 % at ff_hot
+   [CI 353d4e3] while the first channel's code was exact. It then compared the
+   first ramp with the last ramp of the calibration from 0.25 to 0.60 V, which
+   read 0.012 % at tt but up to 0.43 % over the seeds [CI db898be]: the final
+   check converts ref_hi before it moves the trim one step, and the trim had
+   moved in exactly those runs. The capture now converts ref_hi last, at the
+   committed trim, and compares in[0]'s ramp with it. That reads -0.071 % at
+   ss_cold, -0.014 % at ff_hot, -0.010 % at tt and -0.058 to 0.055 % over the
+   five seeds [CI cbb1a68], against 0.05 %. Open for ss_cold and one seed, in
+   signoff/pending as ramp_wake_capture.
 
 Slow capture runs
    The capture run, then 86 us of transient with the controller in the loop,

@@ -27,7 +27,7 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 ## Results
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
-353d4e3 (862 s wall on 8 cores), and all are from the schematic: every block is
+cbb1a68 (894 s wall on 8 cores), and all are from the schematic: every block is
 simulated as transistors from its xschem netlist with estimated wire loads, and
 no layout is drawn yet. The worst value over the corners tt, ss_cold and ff_hot
 (and five mismatch seeds at tt where the row asks for them) is given. signoff's
@@ -58,9 +58,10 @@ verdict for that run was SIGNOFF OPEN, with every miss listed in
 | cal_time, cal_inl, model_agreement, logic_bench, logic_reset, flow_* | | | | not built |
 
 The codes of that run were exactly 256, 128 and 0 for 0.8 V, 0.5 V and ref_lo
-at tt, ss_cold and ff_hot, except 127 and 1 for 0.5 V and ref_lo at ff_hot. The
-untrimmed ramp slope (trim 0x80) was 0.81, 1.03 and 1.34 of nominal at ss_cold,
-tt and ff_hot, inside the trim range. The planted start-up fault was caught.
+at tt and ss_cold, and 256, 127 and 1 at ff_hot. ref_hi, converted last, read
+255 at tt and 256 at ss_cold and ff_hot. The untrimmed ramp slope (trim 0x80)
+was 0.81, 1.03 and 1.34 of nominal at ss_cold, tt and ff_hot, inside the trim
+range. The planted start-up fault was caught.
 
 ## How it works
 
