@@ -106,6 +106,7 @@ xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en_i wr_i rd0
 set num_threads=1
 save v(xtop.ramp) v(xtop.xcore.wr) i(vdda) v(in0_src) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(in5_src) v(in6_src) v(in7_src) v(in8_src) v(in9_src) v(lo_src) v(hi_src) @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id] v(xtop.xcore.xc0.s) v(xtop.xcore.xc1.s) v(xtop.xcore.xc2.s) v(xtop.xcore.xc3.s) v(xtop.xcore.xc4.s) v(xtop.xcore.xc5.s) v(xtop.xcore.xc6.s) v(xtop.xcore.xc7.s) v(xtop.xcore.xc8.s) v(xtop.xcore.xc9.s)
 tran 0.5n $&t_stop 0 5n
+rusage tranpoints traniter trantime
 
 * sources, for the post script
 let lsb = 0.6 / 256

@@ -13,18 +13,17 @@ Buffer (mr_buf)
 
 Cascode bias in triode
    The pfet cascode bias vbpc sat too high, because the pfet threshold is near
-   1.03 V at ss_cold [runs of mr_buf in an earlier session, not kept]. The bias device MPC became 2/2,
+   1.03 V at ss_cold [scratch deck of mr_buf, not kept]. The bias device MPC became 2/2,
    so vbpc leaves about 0.25 V across MP7 and MP8.
 
 Tail in triode at ss_cold
    With the input near 0.72 V the common source of the lvt pair rose far enough
-   to push the tail out of saturation [runs of mr_buf in an earlier
-   session, not kept]. The ib diode became
+   to push the tail out of saturation [scratch deck of mr_buf, not kept]. The ib diode became
    a 40/1 device at low overdrive and the tail 120/1.
 
 Gain stall
    The DC gain stalled well short of its target, limited by the conductance at
-   the folding nodes [runs of mr_buf in an earlier session, not kept]. The pair went to L = 1, the sinks to
+   the folding nodes [scratch deck of mr_buf, not kept]. The pair went to L = 1, the sinks to
    180/3 and the cascodes to L = 1.5. Longer cascodes then cost phase margin,
    so they were not lengthened further.
 

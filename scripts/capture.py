@@ -4,14 +4,15 @@ import os
 import sys
 
 from measure import (LSB, MeasureError, code_error_lsb, post_main, read_events, read_figures,
-                     worst)
+                     read_time_points, worst)
 
 CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": 10}
 
 
 def measure(folder):
     names = ["t_release_us"] + [f"in_{k}" for k in range(12)] + [f"held_{k}" for k in range(10)]
-    log = read_figures(os.path.join(folder, "run.log"), names)
+    log_path = os.path.join(folder, "run.log")
+    log = read_figures(log_path, names)
     events = read_events(os.path.join(folder, "cosim_events.txt"))
     release_ns = log["t_release_us"] * 1e3
 
@@ -39,6 +40,7 @@ def measure(folder):
         1 for k in range(10) if abs(log[f"held_{k}"] - log[f"in_{k}"]) <= 6 * LSB)
     figures["trim_held"] = int(all(e["trim"] == committed_trim for e in codes))
     figures["pedestal_mv"] = (log["held_1"] - log["in_1"]) * 1e3
+    figures["tranpoints"] = read_time_points(log_path)
     return figures, codes
 
 

@@ -3,10 +3,12 @@
 import os
 import sys
 
-from measure import (MeasureError, cells_on_line, cubic_fit, fit_residual_pct, post_main,
-                     nonlinearity_pct, read_pairs)
+from measure import (MeasureError, cell_gain_error_lsb, cells_on_line, cubic_fit,
+                     fit_residual_pct, post_main, nonlinearity_pct, read_pairs)
 
 CELLS = 12
+REF_LO = 10
+REF_HI = 11
 
 
 def measure(folder):
@@ -21,6 +23,7 @@ def measure(folder):
         "fit_residual_pct": fit_residual_pct(applied, read, coefficients),
         "cells_read": cells_on_line(applied, read, coefficients[1]),
         "a1": coefficients[1],
+        "gain_err_lsb": cell_gain_error_lsb(applied, read, REF_LO, REF_HI),
     }
 
 

@@ -122,6 +122,29 @@ def cells_on_line(applied, read, gain, tolerance_lsb=6):
     return sum(1 for v, y in zip(applied, read) if abs(y - (intercept + slope * v)) <= limit)
 
 
+def cell_gain_error_lsb(applied, read, low, high, codes=256):
+    """Worst cell's gain against the line through cells low and high, as its error at full scale.
+
+    A cell's gain is taken from the low reference's point to its own, since the bus
+    is precharged to that reference. Cells at the low reference's level are skipped.
+    """
+    if len(applied) != len(read):
+        raise MeasureError("gain: applied and read differ in length")
+    span = applied[high] - applied[low]
+    if span <= 0:
+        raise MeasureError("gain: the high reference does not lie above the low one")
+    reference = (read[high] - read[low]) / span
+    if reference <= 0:
+        raise MeasureError(f"gain: reference gain {reference:g} is not positive")
+    errors = []
+    for cell, (v, y) in enumerate(zip(applied, read)):
+        if cell in (low, high) or abs(v - applied[low]) < 1e-6:
+            continue
+        gain = (y - read[low]) / (v - applied[low])
+        errors.append(abs(gain / reference - 1) * codes)
+    return worst(errors, "cell gain errors")
+
+
 # conversion
 
 def ideal_code(volts):
@@ -160,6 +183,14 @@ def read_figures(path, names):
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     return found
+
+
+def read_time_points(path):
+    """Transient time points of the last run in an ngspice log, from 'rusage tranpoints'."""
+    counts = re.findall(r"^\s*Transient timepoints\s*=\s*(\S+)\s*$", read_text(path), re.M)
+    if not counts:
+        raise MeasureError(f"{path}: no 'Transient timepoints' line from rusage")
+    return parse_integer(counts[-1], f"{path}: Transient timepoints")
 
 
 def read_pairs(path):

@@ -1,5 +1,13 @@
 * modramp core: twelve memory cells on one bus, precharge, buffer and their drivers
 
+* read driver: rd_b for the cell's pfet, rd for its nfet
+.subckt mr_rdrv rd_in rd rd_b vdda vssa
+xmap rd_b rd_in vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman rd_b rd_in vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbp rd rd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn rd rd_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends mr_rdrv
+
 .subckt mr_core in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi wr_in rd_in0 rd_in1 rd_in2 rd_in3 rd_in4 rd_in5 rd_in6 rd_in7 rd_in8 rd_in9 rd_in10 rd_in11 pre_in pd ib vbuf bus vdda vssa
 
 * cells 0 to 9 hold the rails, 10 and 11 the references
@@ -27,55 +35,19 @@ xmwbn wr wr_n vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 
 xmwcp wr_b wr vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwcn wr_b wr vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* read drivers
-xmr0ap rd_b0 rd_in0 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr0an rd_b0 rd_in0 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr0bp rd0 rd_b0 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr0bn rd0 rd_b0 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr1ap rd_b1 rd_in1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr1an rd_b1 rd_in1 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr1bp rd1 rd_b1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr1bn rd1 rd_b1 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr2ap rd_b2 rd_in2 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr2an rd_b2 rd_in2 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr2bp rd2 rd_b2 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr2bn rd2 rd_b2 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr3ap rd_b3 rd_in3 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr3an rd_b3 rd_in3 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr3bp rd3 rd_b3 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr3bn rd3 rd_b3 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr4ap rd_b4 rd_in4 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr4an rd_b4 rd_in4 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr4bp rd4 rd_b4 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr4bn rd4 rd_b4 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr5ap rd_b5 rd_in5 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr5an rd_b5 rd_in5 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr5bp rd5 rd_b5 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr5bn rd5 rd_b5 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr6ap rd_b6 rd_in6 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr6an rd_b6 rd_in6 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr6bp rd6 rd_b6 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr6bn rd6 rd_b6 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr7ap rd_b7 rd_in7 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr7an rd_b7 rd_in7 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr7bp rd7 rd_b7 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr7bn rd7 rd_b7 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr8ap rd_b8 rd_in8 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr8an rd_b8 rd_in8 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr8bp rd8 rd_b8 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr8bn rd8 rd_b8 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr9ap rd_b9 rd_in9 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr9an rd_b9 rd_in9 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr9bp rd9 rd_b9 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr9bn rd9 rd_b9 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr10ap rd_b10 rd_in10 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr10an rd_b10 rd_in10 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr10bp rd10 rd_b10 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr10bn rd10 rd_b10 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr11ap rd_b11 rd_in11 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr11an rd_b11 rd_in11 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr11bp rd11 rd_b11 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr11bn rd11 rd_b11 vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* read drivers, one beside each cell
+xr0 rd_in0 rd0 rd_b0 vdda vssa mr_rdrv
+xr1 rd_in1 rd1 rd_b1 vdda vssa mr_rdrv
+xr2 rd_in2 rd2 rd_b2 vdda vssa mr_rdrv
+xr3 rd_in3 rd3 rd_b3 vdda vssa mr_rdrv
+xr4 rd_in4 rd4 rd_b4 vdda vssa mr_rdrv
+xr5 rd_in5 rd5 rd_b5 vdda vssa mr_rdrv
+xr6 rd_in6 rd6 rd_b6 vdda vssa mr_rdrv
+xr7 rd_in7 rd7 rd_b7 vdda vssa mr_rdrv
+xr8 rd_in8 rd8 rd_b8 vdda vssa mr_rdrv
+xr9 rd_in9 rd9 rd_b9 vdda vssa mr_rdrv
+xr10 rd_in10 rd10 rd_b10 vdda vssa mr_rdrv
+xr11 rd_in11 rd11 rd_b11 vdda vssa mr_rdrv
 
 * bus precharge to vref_lo
 xmpap pre_n pre_in vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -18,6 +18,7 @@ def run_log(held=None, skip=(), extra=""):
     lines = ["t_release_us = 10"]
     lines += [f"in_{k} = {v}" for k, v in INPUTS.items()]
     lines += [f"held_{k} = {held.get(k, INPUTS[k] - 0.001)}" for k in range(10)]
+    lines += ["Transient timepoints = 25000"]
     lines = [line for line in lines if line.split()[0] not in skip]
     return "\n".join(lines) + "\n" + extra
 
@@ -50,6 +51,7 @@ class Capture(unittest.TestCase):
         self.assertEqual(figures["cells_sampled"], 10)
         self.assertEqual(figures["trim_held"], 1)
         self.assertAlmostEqual(figures["pedestal_mv"], -1.0)
+        self.assertEqual(figures["tranpoints"], 25000)
 
     def test_pedestal_sign(self):
         figures = self.case(run_log(held={1: 0.5025}), events(GOOD))
@@ -82,6 +84,7 @@ class Capture(unittest.TestCase):
     def test_failures(self):
         cases = {
             "missing line": (run_log(skip=["held_9"]), events(GOOD)),
+            "no time points": (run_log(skip=["Transient"]), events(GOOD)),
             "garbled number": (run_log(extra="in_3 = abc\n"), events(GOOD)),
             "missing cell": (run_log(), events(GOOD[:2])),
             "no cal_done": (run_log(), events(GOOD).replace("1000 cal_done 140 12\n", "")),

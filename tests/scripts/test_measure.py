@@ -87,6 +87,64 @@ class Pattern(unittest.TestCase):
         self.assertEqual(measure.cells_on_line(TWELVE, read, 0.8), 12)
 
 
+class CellGain(unittest.TestCase):
+    # cells 0 to 2 hold 0.35, 0.5 and 0.65 V, cell 3 the 0.2 V and cell 4 the 0.8 V reference
+    APPLIED = [0.35, 0.5, 0.65, 0.2, 0.8]
+
+    def read(self, gains):
+        return [0.2 + g * (v - 0.2) for g, v in zip(gains, self.APPLIED)]
+
+    def test_matched_cells(self):
+        read = self.read([0.8] * 5)
+        self.assertAlmostEqual(measure.cell_gain_error_lsb(self.APPLIED, read, 3, 4), 0.0)
+
+    def test_known_answer(self):
+        # 0.5 % more gain on cell 1 is 1.28 counts at full scale
+        read = self.read([0.8, 0.804, 0.8, 0.8, 0.8])
+        self.assertAlmostEqual(measure.cell_gain_error_lsb(self.APPLIED, read, 3, 4), 1.28)
+
+    def test_low_gain_counts_too(self):
+        read = self.read([0.8, 0.796, 0.8, 0.8, 0.8])
+        self.assertAlmostEqual(measure.cell_gain_error_lsb(self.APPLIED, read, 3, 4), 1.28)
+
+    def test_worst_either_order(self):
+        first = self.read([0.8, 0.804, 0.8008, 0.8, 0.8])
+        last = self.read([0.8008, 0.8, 0.804, 0.8, 0.8])
+        self.assertAlmostEqual(measure.cell_gain_error_lsb(self.APPLIED, first, 3, 4), 1.28)
+        self.assertAlmostEqual(measure.cell_gain_error_lsb(self.APPLIED, last, 3, 4), 1.28)
+
+    def test_swapped_references(self):
+        with self.assertRaises(MeasureError):
+            measure.cell_gain_error_lsb(self.APPLIED, self.read([0.8] * 5), 4, 3)
+
+    def test_short_table(self):
+        with self.assertRaises(MeasureError):
+            measure.cell_gain_error_lsb(self.APPLIED, self.read([0.8] * 5)[:4], 3, 4)
+
+
+class TimePoints(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = os.path.join(self.folder.name, "run.log")
+
+    def test_last_count(self):
+        write(self.folder.name, "run.log",
+              "Transient timepoints = 120\n\nTransient timepoints = 31535\n"
+              "Transient iterations = 90000\n")
+        self.assertEqual(measure.read_time_points(self.path), 31535)
+
+    def test_missing(self):
+        write(self.folder.name, "run.log", "Transient iterations = 90000\n")
+        with self.assertRaises(MeasureError):
+            measure.read_time_points(self.path)
+
+    def test_garbled(self):
+        write(self.folder.name, "run.log", "Transient timepoints = 3e4x\n")
+        with self.assertRaises(MeasureError):
+            measure.read_time_points(self.path)
+
+
 class Codes(unittest.TestCase):
     def test_ideal(self):
         self.assertAlmostEqual(measure.ideal_code(0.2), 0.0)
