@@ -2,27 +2,41 @@
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := mr_cell mr_buf mr_comp mr_ramp mr_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 COSIM := build/rtl/mr_ctrl_cosim.vvp
+LAYOUT := build/layout/mr_core.gds build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all build netlists rtl capture test logic-test script-test signoff-run clean
+.PHONY: all build netlists rtl layout capture test logic-test script-test signoff-run crossings clean
 
 all: build capture
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
 rtl: $(COSIM)
+
+layout: $(LAYOUT)
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# the script checks its buffer table against the netlist and exits 1 on a difference
+build/layout/mr_core.gds: layout/mr_core.tcl build/xschem/mr_buf.spice build/xschem/mr_cell.spice
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mr_core.tcl < /dev/null > build/layout/magic.log
+
+# the core for LVS, without the estimated wire loads that the extraction replaces
+build/layout/mr_core.sp: spice/mr_core.sp
+	@mkdir -p $(@D)
+	grep -v '^cw_' $< > $@
 
 $(COSIM): rtl/mr_ctrl_cosim.sv rtl/mr_ctrl.sv
 	@mkdir -p $(@D)
@@ -44,6 +58,10 @@ signoff-run: build
 test: build logic-test script-test signoff-run
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	signoff run crossings/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build

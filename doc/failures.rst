@@ -101,6 +101,44 @@ Bit weights off the width ratio
    steps of up to 1.66 times the mean remain at ss_cold [scratch deck]. Open,
    in signoff/pending as ramp_trim_step.
 
+Drawn core (mr_core)
+--------------------
+
+Inputs shorted to the substrate
+   The guard-ring via of each device sat at the gate's x, 0.22 um from the
+   drain and source straps on metal2, so every input was shorted to vssa
+   [signoff extract of mr_core]. Each group of neighbouring devices now has
+   one ring via at its left end.
+
+First DRC run
+   The first full DRC found 264 licon.2 errors where abutted generator rings
+   overlapped, m1.6 on the generator's bottom gate pads, m3.6 on short
+   one-terminal tracks, via3 without metal4 enclosure on 0.3 um shields, a
+   0.2 um metal3 sliver between plane holes, and m4.5ab between a wide dummy
+   plate and a lane [signoff run of mr_core, drc]. Devices are now 0.45 um
+   apart with a metal1 bar joining their rings, the gate pads are longer,
+   tracks are at least 0.8 um long, shield vias have 0.34 um pads on a 1.4 um
+   lane pitch, the plane holes are smaller and the dummy plate keeps 0.4 um.
+
+Top plates coupled across row gaps
+   Vertically adjacent top plates coupled 1.1 fF (xc0 to xc5, xc7 to the bus)
+   [signoff extract of mr_core]. Grounded metal4 now runs between rows, and
+   storage-to-storage coupling fell to about 0.1 fF.
+
+Read lines beside the bus
+   Track packing put rd0 to rd4 beside the bus, 2.1 fF against 0.66 fF on the
+   other cells. Cells 0 to 4 read 1.6 to 2.7 mV high, NL on the extraction
+   was 0.57, 0.83 and 0.14 %FS at tt, ss_cold and ff_hot, and the worst
+   cell's gain error reached 35 LSB [linearity on the extracted core, scratch
+   runs of signoff/mr_core.toml]. The bus now has its own row between vssa
+   rows.
+
+Storage wiring spread
+   The storage nodes of cells 0 to 4 carried 2.04 fF less wiring than the
+   others [storage figures of the extraction]. A shield left of the first
+   lane in the join channel and a wider bottom dummy plate brought that to
+   1.27 fF, against the 1 fF of the storage_match row.
+
 Controller in co-simulation
 ---------------------------
 
@@ -182,6 +220,16 @@ Slow capture runs
    and device bypass cut the CPU time by about a third with the same raw
    counts over the first 8 us at tt [scratch decks], and CI 353d4e3 took 862 s
    in all.
+
+Simulator tolerance that moves raw counts
+   ngspice lowers trtol to 1 when XSPICE devices are present. With
+   xtrtol=7 the capture at tt took 244,570 time points in place of 384,829,
+   but the calibration ended at trim 106 instead of 107, and 0.5 V, ref_lo and
+   ref_hi read 129, 1 and 257 instead of 128, 0 and 255 [scratch copies of the
+   capture deck, tt]. With xtrtol=2 single raw counts of the search already
+   moved at tt, ss_cold and ff_hot. The raw counts sit within a fraction of a
+   count of a decision, so any tolerance change moves some of them, and the
+   deck keeps ngspice's setting.
 
 Calibration at risk of a pd abort
    pd was first raised at a fixed 69 us. Calibration ended between 64.8 and

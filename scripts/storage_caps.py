@@ -54,27 +54,35 @@ def capacitors(path):
 
 
 def storage_figures(caps, cells=CELLS):
-    """Total wiring capacitance of each storage node, their spread, and the largest
-    coupling from a storage node to another storage node or to the bus, in fF."""
+    """Total wiring capacitance of each storage node and its spread, the largest coupling
+    between two storage nodes, and the coupling of each storage node to the bus, in fF."""
     storage = {storage_net(k) for k in range(cells)}
     total = dict.fromkeys(storage, 0.0)
-    coupling = {}
+    to_bus = dict.fromkeys(storage, 0.0)
+    between = {}
     for a, b, farads in caps:
         for node in {a, b} & storage:
             total[node] += farads
-        if (a in storage or b in storage) and {a, b} <= storage | {BUS} and a != b:
+        if a == b:
+            continue
+        if a in storage and b in storage:
             pair = tuple(sorted((a, b)))
-            coupling[pair] = coupling.get(pair, 0.0) + farads
+            between[pair] = between.get(pair, 0.0) + farads
+        elif BUS in (a, b) and {a, b} & storage:
+            to_bus[a if b == BUS else b] += farads
     missing = sorted(node for node, farads in total.items() if farads == 0.0)
     if missing:
         raise MeasureError(f"no wiring capacitance on {', '.join(missing)}")
     femto = {node: farads * 1e15 for node, farads in total.items()}
+    bus_femto = [farads * 1e15 for farads in to_bus.values()]
     figures = {
         "storage_min_ff": min(femto.values()),
         "storage_max_ff": worst(femto.values(), "storage capacitance"),
     }
     figures["storage_spread_ff"] = figures["storage_max_ff"] - figures["storage_min_ff"]
-    figures["storage_coupling_ff"] = (max(coupling.values()) * 1e15) if coupling else 0.0
+    figures["storage_coupling_ff"] = max(between.values()) * 1e15 if between else 0.0
+    figures["bus_coupling_ff"] = worst(bus_femto, "bus coupling")
+    figures["bus_coupling_spread_ff"] = figures["bus_coupling_ff"] - min(bus_femto)
     return figures, femto
 
 

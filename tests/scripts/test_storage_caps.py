@@ -38,12 +38,18 @@ class StorageCaps(unittest.TestCase):
         self.assertAlmostEqual(figures["storage_min_ff"], 10.0)
         self.assertAlmostEqual(figures["storage_spread_ff"], 1.5)
         self.assertAlmostEqual(figures["storage_coupling_ff"], 0.4)
+        self.assertAlmostEqual(figures["bus_coupling_ff"], 0.3)
+        self.assertAlmostEqual(figures["bus_coupling_spread_ff"], 0.3)
 
     def test_worst_either_order(self):
-        first, _ = self.figures(netlist(["C20 xc0_s bus 2f", "C21 xc11_s bus 0.5f"]))
-        last, _ = self.figures(netlist(["C20 xc0_s bus 0.5f", "C21 xc11_s bus 2f"]))
-        self.assertAlmostEqual(first["storage_coupling_ff"], 2.0)
-        self.assertAlmostEqual(last["storage_coupling_ff"], 2.0)
+        first, _ = self.figures(netlist(["C20 xc0_s xc1_s 2f", "C21 xc11_s xc10_s 0.5f",
+                                         "C22 xc0_s bus 2f", "C23 xc11_s bus 0.5f"]))
+        last, _ = self.figures(netlist(["C20 xc0_s xc1_s 0.5f", "C21 xc11_s xc10_s 2f",
+                                        "C22 xc0_s bus 0.5f", "C23 xc11_s bus 2f"]))
+        for figures in (first, last):
+            self.assertAlmostEqual(figures["storage_coupling_ff"], 2.0)
+            self.assertAlmostEqual(figures["bus_coupling_ff"], 2.0)
+            self.assertAlmostEqual(figures["storage_spread_ff"], 4.0)
 
     def test_parallel_pieces_add(self):
         figures, _ = self.figures(netlist(["C20 xc1_s xc2_s 0.3f", "C21 xc2_s xc1_s",
