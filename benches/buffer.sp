@@ -53,16 +53,23 @@ let ipd = -i_off * 1e6
 echo iq_ua = $&iq
 echo ipd_ua = $&ipd
 
-* offset along the bus range; linearity is judged through cell and buffer in
-* the linearity bench
+* offset along the bus range, and its bend at the bottom
+* The bend is the offset at 0.2 V less the straight line through the offsets
+* at 0.3 and 0.7 V, printed as a magnitude. Near 0.2 V the output stack has the
+* least headroom, so that is where the buffer's gain falls first.
 save inp out
-dc vbus 0.2 0.7 0.25
+dc vbus 0.2 0.7 0.05
 let offset = (v(out) - v(inp)) * 1e3
 let offset_020_mv = offset[0]
-let offset_045_mv = offset[1]
-let offset_070_mv = offset[2]
+let offset_030_mv = offset[2]
+let offset_045_mv = offset[5]
+let offset_070_mv = offset[10]
+let line_020 = offset_030_mv - (offset_070_mv - offset_030_mv) / 4
+let bend_020_mv = abs(offset_020_mv - line_020)
 echo offset_020_mv = $&offset_020_mv
+echo offset_030_mv = $&offset_030_mv
 echo offset_045_mv = $&offset_045_mv
 echo offset_070_mv = $&offset_070_mv
+echo bend_020_mv = $&bend_020_mv
 .endc
 .end

@@ -37,9 +37,24 @@ rclk3 clk_src clk3 1k
 x3 inp inn3 clk3 out3 ib3 pd vdd 0 mr_comp
 cout3 out3 0 5f
 
+* copies of x1 and x3 on a ramp node of their own, and on vdda stepped by
+* 150 mV towards the middle of 1.62 to 1.98 V with a bias on that supply
+.param away={vdd < 1.7 ? -1 : 1}
+vstep vstep 0 {vdd - away*0.15}
+xbias_step pd ib4 ib5 ib6 vstep 0 mr_bias
+rramp2 ramp_src inp2 1k
+cramp2 inp2 0 4p
+rclk4 clk_src clk4 1k
+x4 inp2 inn1 clk4 out4 ib4 pd vstep 0 mr_comp
+cout4 out4 0 5f
+rclk5 clk_src clk5 1k
+x5 inp2 inn3 clk5 out5 ib5 pd vstep 0 mr_comp
+cout5 out5 0 5f
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn1) v(inn2) v(inn3) v(out1) v(out2) v(out3) i(vsup1)
+save v(x1.da) v(x1.db) v(x3.da) v(x3.db) v(x4.da) v(x4.db) v(x5.da) v(x5.db)
 tran 1n 7.5u
 
 * The decision is taken at the last falling clock edge before out rises. The
@@ -65,6 +80,23 @@ end
 meas tran isup avg i(vsup1) from=1.2u to=1.7u
 let icomp_ua = abs(isup) * 1e6
 echo "icomp_ua = $&icomp_ua"
+
+* The step moves the decision by the shift of the preamp's zero crossing on
+* the 97 V/ms ramp, in LSB at the buffer output. Its latch sees the preamp's
+* gain of about 8 in front of it, so the latch's own part is left out.
+let lsb = 1.95e-3
+let rate = 97e3
+meas tran cross1 when v(x1.da)=v(x1.db) fall=1 td=1u
+meas tran cross3 when v(x3.da)=v(x3.db) fall=1 td=1u
+meas tran cross4 when v(x4.da)=v(x4.db) fall=1 td=1u
+meas tran cross5 when v(x5.da)=v(x5.db) fall=1 td=1u
+let shift_lo = abs(cross4 - cross1) * rate / lsb
+let shift_hi = abs(cross5 - cross3) * rate / lsb
+let decision_vdda_lsb = shift_lo
+if shift_hi > shift_lo
+  let decision_vdda_lsb = shift_hi
+end
+echo "decision_vdda_lsb = $&decision_vdda_lsb"
 
 * Kickback as the largest swing on the held level over five clock cycles
 meas tran kmax max v(inn2) from=3u to=3.1u

@@ -37,36 +37,55 @@ rshi srchi vref_hi 1k
 * pd released at 0.1 us, wake for 50 cycles, sample at 1.1 us, then for
 * each cell 6 cycles of precharge and 15 of read settle, the first read at 1.22 us.
 * The bus is precharged whenever no cell is read.
-vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-rpd pd_src pd 1k
-vwr wr_src 0 pwl(0 {vdd} 1.1u {vdd} 1.1002u 0)
-rwr wr_src wr_in 1k
-vpre pre_src 0 pulse({vdd} 0 1.22u 200p 200p 299.8n 420n)
-rpre pre_src pre_in 1k
-vrd0 rd_src0 0 pulse(0 {vdd} 1.22u 200p 200p 299.8n)
-vrd1 rd_src1 0 pulse(0 {vdd} 1.64u 200p 200p 299.8n)
-vrd2 rd_src2 0 pulse(0 {vdd} 2.06u 200p 200p 299.8n)
-vrd3 rd_src3 0 pulse(0 {vdd} 2.48u 200p 200p 299.8n)
-vrd4 rd_src4 0 pulse(0 {vdd} 2.90u 200p 200p 299.8n)
-vrd5 rd_src5 0 pulse(0 {vdd} 3.32u 200p 200p 299.8n)
-vrd6 rd_src6 0 pulse(0 {vdd} 3.74u 200p 200p 299.8n)
-vrd7 rd_src7 0 pulse(0 {vdd} 4.16u 200p 200p 299.8n)
-vrd8 rd_src8 0 pulse(0 {vdd} 4.58u 200p 200p 299.8n)
-vrd9 rd_src9 0 pulse(0 {vdd} 5.00u 200p 200p 299.8n)
-vrd10 rd_src10 0 pulse(0 {vdd} 5.42u 200p 200p 299.8n)
-vrd11 rd_src11 0 pulse(0 {vdd} 5.84u 200p 200p 299.8n)
-rrd0 rd_src0 rd_in0 1k
-rrd1 rd_src1 rd_in1 1k
-rrd2 rd_src2 rd_in2 1k
-rrd3 rd_src3 rd_in3 1k
-rrd4 rd_src4 rd_in4 1k
-rrd5 rd_src5 rd_in5 1k
-rrd6 rd_src6 rd_in6 1k
-rrd7 rd_src7 rd_in7 1k
-rrd8 rd_src8 rd_in8 1k
-rrd9 rd_src9 rd_in9 1k
-rrd10 rd_src10 rd_in10 1k
-rrd11 rd_src11 rd_in11 1k
+* Every control input is driven by a kit inverter on vdda, as the controller's
+* interface drivers would, so the sources below carry the inverted levels.
+vpd pd_src 0 pwl(0 0 100n 0 100.2n {vdd})
+vwr wr_src 0 pwl(0 0 1.1u 0 1.1002u {vdd})
+vpre pre_src 0 pulse(0 {vdd} 1.22u 200p 200p 299.8n 420n)
+vrd0 rd_src0 0 pulse({vdd} 0 1.22u 200p 200p 299.8n)
+vrd1 rd_src1 0 pulse({vdd} 0 1.64u 200p 200p 299.8n)
+vrd2 rd_src2 0 pulse({vdd} 0 2.06u 200p 200p 299.8n)
+vrd3 rd_src3 0 pulse({vdd} 0 2.48u 200p 200p 299.8n)
+vrd4 rd_src4 0 pulse({vdd} 0 2.90u 200p 200p 299.8n)
+vrd5 rd_src5 0 pulse({vdd} 0 3.32u 200p 200p 299.8n)
+vrd6 rd_src6 0 pulse({vdd} 0 3.74u 200p 200p 299.8n)
+vrd7 rd_src7 0 pulse({vdd} 0 4.16u 200p 200p 299.8n)
+vrd8 rd_src8 0 pulse({vdd} 0 4.58u 200p 200p 299.8n)
+vrd9 rd_src9 0 pulse({vdd} 0 5.00u 200p 200p 299.8n)
+vrd10 rd_src10 0 pulse({vdd} 0 5.42u 200p 200p 299.8n)
+vrd11 rd_src11 0 pulse({vdd} 0 5.84u 200p 200p 299.8n)
+rpd pd_src pd_a 1k
+rwr wr_src wr_a 1k
+rpre pre_src pre_a 1k
+rrd0 rd_src0 rd_a0 1k
+rrd1 rd_src1 rd_a1 1k
+rrd2 rd_src2 rd_a2 1k
+rrd3 rd_src3 rd_a3 1k
+rrd4 rd_src4 rd_a4 1k
+rrd5 rd_src5 rd_a5 1k
+rrd6 rd_src6 rd_a6 1k
+rrd7 rd_src7 rd_a7 1k
+rrd8 rd_src8 rd_a8 1k
+rrd9 rd_src9 rd_a9 1k
+rrd10 rd_src10 rd_a10 1k
+rrd11 rd_src11 rd_a11 1k
+
+* control drivers
+xdpd pd_a vssa vssa vdda vdda pd sky130_fd_sc_hd__inv_2
+xdwr wr_a vssa vssa vdda vdda wr_in sky130_fd_sc_hd__inv_2
+xdpre pre_a vssa vssa vdda vdda pre_in sky130_fd_sc_hd__inv_2
+xdrd0 rd_a0 vssa vssa vdda vdda rd_in0 sky130_fd_sc_hd__inv_2
+xdrd1 rd_a1 vssa vssa vdda vdda rd_in1 sky130_fd_sc_hd__inv_2
+xdrd2 rd_a2 vssa vssa vdda vdda rd_in2 sky130_fd_sc_hd__inv_2
+xdrd3 rd_a3 vssa vssa vdda vdda rd_in3 sky130_fd_sc_hd__inv_2
+xdrd4 rd_a4 vssa vssa vdda vdda rd_in4 sky130_fd_sc_hd__inv_2
+xdrd5 rd_a5 vssa vssa vdda vdda rd_in5 sky130_fd_sc_hd__inv_2
+xdrd6 rd_a6 vssa vssa vdda vdda rd_in6 sky130_fd_sc_hd__inv_2
+xdrd7 rd_a7 vssa vssa vdda vdda rd_in7 sky130_fd_sc_hd__inv_2
+xdrd8 rd_a8 vssa vssa vdda vdda rd_in8 sky130_fd_sc_hd__inv_2
+xdrd9 rd_a9 vssa vssa vdda vdda rd_in9 sky130_fd_sc_hd__inv_2
+xdrd10 rd_a10 vssa vssa vdda vdda rd_in10 sky130_fd_sc_hd__inv_2
+xdrd11 rd_a11 vssa vssa vdda vdda rd_in11 sky130_fd_sc_hd__inv_2
 
 * array, bias and buffer
 * the ramp's bias output sinks into vdda, where mr_ramp's mirror would sit

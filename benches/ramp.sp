@@ -1,12 +1,15 @@
-mr_ramp slope, trim range, start level, linearity and wake
+mr_ramp slope, trim range, start level, linearity, wake and supply rejection
 
 .param code_b0=0 code_b1=0 code_b2=0 code_b3=0 code_b4=0 code_b5=0 code_b6=0 code_b7=1
 .param wake=0
 .options reltol=1e-5
 
-* supplies
-vdda vdda 0 {vdd}
+* supplies, each stepped alone by 150 mV towards the middle of 1.62 to 1.98 V
+.param dvdda=0 dvccd=0
+.param away={vdd < 1.7 ? -1 : 1}
+vdda vdda 0 {vdd-away*dvdda}
 vssa vssa 0 0
+vccd vccd 0 {vddd-away*dvccd}
 
 * references through their source impedance
 vlo ref_lo_src 0 0.2
@@ -15,43 +18,63 @@ vhi ref_hi_src 0 0.8
 rhi ref_hi_src vref_hi 1k
 
 * bias on its own supply, so that i(vdda) is the ramp alone
-vddb vddb 0 {vdd}
+vddb vddb 0 {vdd-away*dvdda}
 xbias pd ib_buf ib_comp ib vddb vssa mr_bias
 
 * next stages of the other two bias outputs: the mr_buf and mr_comp input diodes
 xload_buf ib_buf ib_buf vddb vddb sky130_fd_pr__pfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload_comp ib_comp ib_comp vddb vddb sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
-* power-down of bias and ramp, released at 1 us in the wake run
-vpd pd_src 0 pwl(0 {vdd*wake} 1u {vdd*wake} 1.0002u 0)
-rpd pd_src pd 1k
+* power-down, ramp release and trim through the interface drivers of mr_top
+.param high={vddd-away*dvccd}
+vaen aen_src 0 pwl(0 {high*(1-wake)} 1u {high*(1-wake)} 1.0002u {high})
+raen aen_src aen 1k
+xdpd aen vssa vssa vccd vccd pd sky130_fd_sc_hd__inv_2
+cwpd pd vssa 5f
 
 * ramp release 1.38 us after pd falls
-vgo go_src 0 pwl(0 0 2.38u 0 2.3802u {vdd})
-rgo go_src go 1k
+vgo go_src 0 pwl(0 0 2.38u 0 2.3802u {high})
+rgo go_src go_in 1k
+xdgo go_in vssa vssa vccd vccd go sky130_fd_sc_hd__buf_2
+cwgo go vssa 5f
 
-* trim code
-vt0 t0_src 0 {vdd*code_b0}
-vt1 t1_src 0 {vdd*code_b1}
-vt2 t2_src 0 {vdd*code_b2}
-vt3 t3_src 0 {vdd*code_b3}
-vt4 t4_src 0 {vdd*code_b4}
-vt5 t5_src 0 {vdd*code_b5}
-vt6 t6_src 0 {vdd*code_b6}
-vt7 t7_src 0 {vdd*code_b7}
-rt0 t0_src t0 1k
-rt1 t1_src t1 1k
-rt2 t2_src t2 1k
-rt3 t3_src t3 1k
-rt4 t4_src t4 1k
-rt5 t5_src t5 1k
-rt6 t6_src t6 1k
-rt7 t7_src t7 1k
+vt0 t0_src 0 {high*code_b0}
+vt1 t1_src 0 {high*code_b1}
+vt2 t2_src 0 {high*code_b2}
+vt3 t3_src 0 {high*code_b3}
+vt4 t4_src 0 {high*code_b4}
+vt5 t5_src 0 {high*code_b5}
+vt6 t6_src 0 {high*code_b6}
+vt7 t7_src 0 {high*code_b7}
+rt0 t0_src t0_in 1k
+rt1 t1_src t1_in 1k
+rt2 t2_src t2_in 1k
+rt3 t3_src t3_in 1k
+rt4 t4_src t4_in 1k
+rt5 t5_src t5_in 1k
+rt6 t6_src t6_in 1k
+rt7 t7_src t7_in 1k
+xdt0 t0_in vssa vssa vccd vccd t0 sky130_fd_sc_hd__buf_2
+xdt1 t1_in vssa vssa vccd vccd t1 sky130_fd_sc_hd__buf_2
+xdt2 t2_in vssa vssa vccd vccd t2 sky130_fd_sc_hd__buf_2
+xdt3 t3_in vssa vssa vccd vccd t3 sky130_fd_sc_hd__buf_2
+xdt4 t4_in vssa vssa vccd vccd t4 sky130_fd_sc_hd__buf_2
+xdt5 t5_in vssa vssa vccd vccd t5 sky130_fd_sc_hd__buf_2
+xdt6 t6_in vssa vssa vccd vccd t6 sky130_fd_sc_hd__buf_2
+xdt7 t7_in vssa vssa vccd vccd t7 sky130_fd_sc_hd__buf_2
+cwt0 t0 vssa 5f
+cwt1 t1 vssa 5f
+cwt2 t2 vssa 5f
+cwt3 t3 vssa 5f
+cwt4 t4 vssa 5f
+cwt5 t5 vssa 5f
+cwt6 t6 vssa 5f
+cwt7 t7 vssa 5f
 
 x1 vref_lo vref_hi go t0 t1 t2 t3 t4 t5 t6 t7 vi vi ramp ib pd vdda vssa mr_ramp
 
 * comparator input and wiring
-cload ramp 0 80f
+cload ramp vssa 80f
 
 .control
 set num_threads=1
@@ -81,6 +104,8 @@ let settled_slope = (v_b - v_a)/0.4e-6
 let iramp_ua = -i_run*1e6
 set settled = "$&settled_slope"
 set inl_128 = "$&inl"
+set slope_nominal = "$&slope"
+set start_nominal = "$&start_lsb"
 echo "slope_share = $&slope_share"
 echo "start_lsb = $&start_lsb"
 echo "iramp_ua = $&iramp_ua"
@@ -147,6 +172,43 @@ let wake_err_pct = abs(wake_slope/$settled - 1)*100
 let ipd_ua = -i_pd*1e6
 echo "wake_err_pct = $&wake_err_pct"
 echo "ipd_ua = $&ipd_ua"
+
+* code 128 with each supply stepped alone, settled as the first run. The
+* figures are absolute changes against that run, in % and in LSB. Full scale
+* sits 256 + start_lsb counts above the ramp start, so its move in counts
+* adds the slope's share of that span to the start's move, both taken as
+* positive.
+alterparam wake=0
+alterparam dvdda=0.15
+reset
+tran 1n 10u 0 2n
+meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
+meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
+meas tran ref_go find v(vref_lo) at=2.3801u
+let slope = 0.5/(t_hi - t_lo)
+let start = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
+let slope_vdda_pct = abs(slope/$slope_nominal - 1)*100
+let start_vdda_lsb = abs(start - $start_nominal)
+echo "slope_vdda_pct = $&slope_vdda_pct"
+let full_scale_vdda_count = (256 + $start_nominal)*slope_vdda_pct/100 + start_vdda_lsb
+echo "start_vdda_lsb = $&start_vdda_lsb"
+echo "full_scale_vdda_count = $&full_scale_vdda_count"
+
+alterparam dvdda=0
+alterparam dvccd=0.15
+reset
+tran 1n 10u 0 2n
+meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
+meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
+meas tran ref_go find v(vref_lo) at=2.3801u
+let slope = 0.5/(t_hi - t_lo)
+let start = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
+let slope_vccd_pct = abs(slope/$slope_nominal - 1)*100
+let start_vccd_lsb = abs(start - $start_nominal)
+echo "slope_vccd_pct = $&slope_vccd_pct"
+let full_scale_vccd_count = (256 + $start_nominal)*slope_vccd_pct/100 + start_vccd_lsb
+echo "start_vccd_lsb = $&start_vccd_lsb"
+echo "full_scale_vccd_count = $&full_scale_vccd_count"
 .endc
 
 .end

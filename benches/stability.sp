@@ -5,23 +5,34 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 
 * mr_buf in unity feedback, loop opened at inn by a series injection
+* The comparator loads vbuf as in mr_top, with its clock held low and its ramp
+* input held at the bus level, where the preamp is balanced at a decision.
 .subckt buf_loop vdda vssa bus=0.45
 vbus src vssa {bus}
 rbus src inp 1k
 cbus inp vssa 0.2p
-vpd pd vssa 0
-xbias pd ib ib_comp ib_ramp vdda vssa mr_bias
-* comparator and ramp bias outputs left on vdda
-vcomp ib_comp vdda 0
-vramp ib_ramp vdda 0
+vpd pd_src vssa 0
+rpd pd_src pd 1k
+* the ramp's bias output sinks into vdda, where mr_ramp's mirror would sit
+xbias pd ib ib_comp vdda vdda vssa mr_bias
 x1 inp inn out ib pd vdda vssa mr_buf
 vinj inn out dc 0 ac 1
-xvbuf out vssa sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-ccomp out vssa 30f
-cwire out vssa 50f
+
+* vbuf load: hold capacitor, comparator and wiring
+xvbuf out vssa sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+vramp ramp_src vssa {bus}
+rramp ramp_src ramp 1k
+vclk clk_src vssa 0
+rclk clk_src clk 1k
+xcomp ramp out clk cmp ib_comp pd vdda vssa mr_comp
+cw_vbuf out vssa 20f
+cw_ramp ramp vssa 20f
+cw_clk clk vssa 10f
+cw_cmp cmp vssa 5f
 .ends
 
 xbuf020 vdda vssa buf_loop bus=0.2
+xbuf030 vdda vssa buf_loop bus=0.3
 xbuf045 vdda vssa buf_loop bus=0.45
 xbuf070 vdda vssa buf_loop bus=0.70
 
@@ -56,10 +67,10 @@ cwire_ramp ramp vssa 50f
 
 .control
 set num_threads=1
-save xbuf020.out xbuf020.inn xbuf045.out xbuf045.inn xbuf070.out xbuf070.inn vi_o vi_g
+save xbuf020.out xbuf020.inn xbuf030.out xbuf030.inn xbuf045.out xbuf045.inn xbuf070.out xbuf070.inn vi_o vi_g
 ac dec 40 10 1e9
 
-foreach level 020 045 070
+foreach level 020 030 045 070
   let loop = -v(xbuf{$level}.out) / v(xbuf{$level}.inn)
   let loop_db = db(loop)
   let loop_deg = cph(loop) * 180 / pi

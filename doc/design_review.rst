@@ -118,3 +118,86 @@ marked pending is printed by CI from ``signoff/pending``.
      - pd has priority: while high it aborts a capture or calibration and
        blocks new ones. capture and cal need pd low.
      - tests/logic (pd during the third of ten conversions, capture under pd)
+
+Review of the first cut
+-----------------------
+
+After the first cut was built, the revised plan was read again against the
+first-cut netlists, and the first cut was measured on cases that its benches
+did not use: a DC sweep of mr_buf in unity feedback at three corners, a
+clean-clone CI run with an empty HOME on another machine, and captures with
+supplies stepped during power-down. Findings M1 to M7 came out of it. No
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - NL through cell and buffer is 0.443 %FS at ff_hot. With 0.2 V on the bus
+       the output cascode of mr_buf leaves triode only just, and the buffer's
+       error bends from 0.77 mV at 0.25 V to 1.78 mV at 0.2 V.
+     - The NMOS cascode is biased from a replica of the sink and cascode
+       stack, so each keeps about half of the 0.2 V. The buffer's error at
+       0.2 V stays within 0.15 mV of the line through its errors at 0.3 and
+       0.7 V.
+     - buffer (row buffer_bend, pending at ff_hot), linearity (nl_pct) at every
+       corner and in the crossings
+   * - M2
+     - high
+     - A clean-clone CI run on a slower 8-core machine stopped every capture
+       at its 45-minute time-out, and ``make`` failed the same way.
+     - The capture prints its transient time points, simulator settings are
+       kept only where codes and figures do not move, and time-outs are sized
+       for a machine four times slower per core. The capture only becomes
+       short once its codes come from the model.
+     - capture (tranpoints); pending (ci_slow_machine, mr_model)
+   * - M3
+     - high
+     - With trim and offset taken from a model, every model error lands on
+       every transistor code, and one count already fails a wake row at
+       ff_hot.
+     - The model takes every parameter that places the reference crossings,
+       from block runs that share the capture's mismatch draw.
+     - pending (mr_model, model_agreement)
+   * - M4
+     - medium
+     - Point-symmetric halves force storage wires across the array. A few fF
+       more on one storage node changes that cell's read gain, which the
+       references cannot calibrate out, and a parallel run couples a
+       neighbour's read into it.
+     - Storage nets between grounded shields, matched within 1 fF, with their
+       extracted capacitance and coupling printed against limits.
+     - linearity (gain_err_lsb), storage_match and storage_coupling rows of
+       signoff/mr_core.toml on the extraction
+   * - M5
+     - medium
+     - The drawn core had no configuration of its own, and its LVS and
+       linearity bench need the subcircuits of its cells and its bias.
+     - signoff/mr_core.toml of kind analog lists mr_cell, mr_buf and mr_bias
+       without layout, beside the drawn mr_core.
+     - signoff run of signoff/mr_core.toml (drc, lvs, pex, cell_linearity)
+   * - M6
+     - medium
+     - The stability bench loaded mr_buf with 30 fF for the comparator, while
+       the preamp's input device alone has several times that.
+     - The stability bench loads mr_buf with mr_comp itself, biased by
+       mr_bias, with its ramp input in range.
+     - stability (pm_deg) at every corner
+   * - M7
+     - high
+     - Calibrated at 1.8 V, then with both supplies stepped to 1.65 V in
+       power-down, the capture read 261 for 0.8 V: the ramp's slope fell by
+       about 2 % for 150 mV.
+     - The ramp current, its trim DAC and the comparator reject both
+       supplies, so a 150 mV step of either moves full scale by at most 0.3
+       count.
+     - ramp and comp (rows ramp_supply_vdda, ramp_supply_vccd,
+       full_scale_supply_vdda, full_scale_supply_vccd, comp_supply_vdda); a
+       capture with stepped supplies waits for the short capture

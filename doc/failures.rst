@@ -2,10 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while building modramp, with its cause and the fix.
-Every figure is from the schematic. The run that made it is named in brackets:
-a bench run with ``signoff sim signoff/modramp.toml BENCH --corner C`` is
-given as the bench and corner, a scratch deck is a throw-away copy of a bench
-or a one-block deck that was not kept, and "CI 353d4e3" is the CI run of that
+Every figure is from the schematic, except those of the drawn core, which come
+from its extraction. The run that made it is named in brackets: a bench run
+with ``signoff sim signoff/modramp.toml BENCH --corner C`` is given as the
+bench and corner, a scratch deck is a throw-away copy of a bench or a
+one-block deck that was not kept, and "CI 353d4e3" is the CI run of that
 commit.
 
 Buffer (mr_buf)
@@ -28,12 +29,42 @@ Gain stall
    so they were not lengthened further.
 
 Gain and offset near 0.2 V
-   The DC loop gain at 0.2 V is 39 dB at tt, 50 dB at ss_cold and 28 dB at
-   ff_hot, against 61 to 64 dB at 0.45 and 0.70 V [stability, CI 353d4e3]. At
-   ff_hot the buffer's offset is 1.78 mV at 0.2 V against 0.34 mV at 0.45 V
-   [buffer, ff_hot]. The output stack has the least headroom at 0.2 V and is
-   the likely cause, but this has not been confirmed. Open, and the main part
-   of the cell_linearity miss at ff_hot.
+   The DC loop gain at 0.2 V was 39 dB at tt, 50 dB at ss_cold and 28 dB at
+   ff_hot, against 61 to 64 dB at 0.45 and 0.70 V [stability, CI 353d4e3],
+   and at ff_hot the buffer's offset was 1.78 mV at 0.2 V against 0.34 mV at
+   0.45 V [buffer, ff_hot]. With 0.2 V out, the NMOS sink and its cascode
+   share 0.2 V, and the cascode's fixed bias left it in triode at ff_hot.
+   That was the main part of the 0.443 %FS NL at ff_hot [CI cbb1a68]. The
+   cascode bias now comes from a replica of the stack (MNR2 over MNR1 in
+   triode), which leaves the folding nodes near 3.7 thermal voltages at every
+   corner. Three attempts are recorded below. NL is now 0.047, 0.035 and
+   0.125 %FS at tt, ss_cold and ff_hot [linearity, each corner], but the
+   buffer's bend at 0.2 V is still 0.294 mV at ff_hot against 0.15 mV
+   [buffer, ff_hot], and the gain from 0.3 to 0.7 V is 55 to 62 dB against
+   66 dB [stability, each corner]. Both stay open in signoff/pending
+   (buffer_bend, mr_buf_gain). A bend of 0.141 mV at ff_hot was reached with
+   a 360/1.5 pair and a 240/3 cascode, at about 2 degrees of phase margin
+   [scratch decks of mr_buf]. Meeting both would take another gain
+   mechanism, such as a gain-boosted cascode.
+
+Tail above the sinks (attempt 1)
+   With a 20 uA tail over 18 uA sinks, f1 rose after the pd release, cs went
+   to vdda and the pair conducted with its gate high. vbuf sat at 1.15 V
+   0.5 us after the release, ref_lo was disturbed at the sample, and NL was
+   1.90 %FS at ss_cold [linearity, ss_cold]. The sinks now carry at least
+   1.15 times the tail current (28 against 24 uA).
+
+Slow wake (attempt 2)
+   About 2100 um2 of gate on vbn (480/1.5 sinks) charged from about 7.5 uA at
+   ss_cold, so vbuf took about 1 us to settle [scratch copy of the linearity
+   bench, ss_cold]. The sinks and their mirrors went to L = 1.
+
+Precharge recovery with a large pair (attempt 2)
+   After a high cell, vbuf was 1.6 to 3.9 mV off the bus when the next read
+   began, and the 240/1.5 pair's gate charge moved onto the floating bus as cs
+   settled. Cells read after the 0.69 and 0.75 V cells came out 0.3 to 0.5 mV
+   low, and NL was 0.231 %FS at ss_cold [linearity, ss_cold]. The pair went
+   back to 120/1 with more current (attempt 3, the present design).
 
 Memory array (mr_cell, mr_core, mr_ctrl)
 ----------------------------------------
@@ -61,6 +92,17 @@ Level-dependent write pedestal
    ss_cold through cell and buffer [CI 353d4e3], and still tracks 100 mV to
    1/4 LSB in 377 ns at ss_cold [track, ss_cold], inside the 500 ns of
    T_TRACK. At ff_hot NL is 0.443 % [CI 353d4e3].
+
+ref_lo pedestal off the other cells
+   The vref_lo pin also carries the bus through the precharge switch while wr
+   falls, so the ref_lo cell's write switch split its channel charge
+   differently from the other cells, whose input node is the 1 kOhm source
+   alone. That cell sat 0.2 mV (tt) to 0.4 mV (ff_hot) off the other cells'
+   pedestal curve and set most of the cell's own NL. A larger dummy moved the
+   pedestal but not the NL, and a slower wr edge made it worse [scratch decks
+   of the cell]. Each cell now has a 0.17 pF MIM (CIN) on its input, which
+   takes the cell's own NL from 0.057 to 0.005 %FS at tt and from 0.079 to
+   0.011 %FS at ff_hot [scratch decks of the cell].
 
 Power-down leakage of the core drivers
    The read, precharge and write drivers in mr_core used pfet_01v8 at
@@ -100,6 +142,47 @@ Bit weights off the width ratio
    (0.48 % current error at the first ramp at ss_cold [ramp, ss_cold]), so
    steps of up to 1.66 times the mean remain at ss_cold [scratch deck]. Open,
    in signoff/pending as ramp_trim_step.
+
+Slope that followed vdda
+   Calibrated at tt and 1.8 V, with both supplies stepped to 1.65 V in
+   power-down, the capture read 261 for 0.8 V [capture deck with stepped
+   supplies, tt]. The DAC units' drains sat on vp, a gate-source voltage below
+   vdda, so every unit's current moved with vdda: 2.28 % at tt, 3.09 % at
+   ss_cold and 1.85 % at ff_hot for 150 mV, while vccd moved it 0.03 % [ramp,
+   each corner]. An lvt NMOS cascode (MNK) now holds the units' drains at the
+   level of the reference diodes, and the output mirror is lvt 350/4 and 14/4.
+   The slope moves 0.017, 0.038 and 0.008 % for a 150 mV step of vdda [ramp,
+   each corner].
+
+First cascode gate not stiff
+   The DAC cascode's gate was first fed from a PMOS mirror of the bias, so it
+   moved 3.7 mV with vdda and the slope still moved 0.25 % [DC scratch deck of
+   the ramp, tt]. It is now fed from a degenerated copy of the loop
+   transistor (MCK) through a matched diode stack.
+
+Output mirror drain and loop copies
+   The output mirror's cascode bias came from a current source near triode
+   and moved MPO's drain with vdda (0.24 %), and the two copies of the loop
+   transistor sat at different drain voltages (0.14 %) [DC scratch decks of
+   the ramp, tt]. The cascode bias is now an lvt MPC against a weak-inversion
+   MPCB fed from vn, and the loop copies MP and MC are 4/4.
+
+Ramp start that followed vdda
+   The kick capacitor was driven by the reset gate's full vdda swing, so the
+   ramp start moved 1.07 counts for 150 mV [ramp, tt]. CK (0.45 pF) is now
+   switched from vref_lo to vssa after the reset switch opens, with a
+   half-size dummy on the reset switch, and moves 0.05 counts. Cr went to
+   3.55 pF, so the total stays 4 pF.
+
+Ramp power-down leakage
+   The new kick inverter and the pd inverter used minimum-length pfets and
+   drew 0.108 uA at ff_hot in power-down [ramp, ff_hot]. With longer channels
+   the ramp draws 0.0035 uA.
+
+Nets merged in a schematic
+   A new device was placed on another device's pin, which merged two nets and
+   made xschem exit 10 [make netlists]. Pin coordinates are now scanned for
+   duplicates after each edit.
 
 Drawn core (mr_core)
 --------------------

@@ -33,6 +33,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CSB model=cap_mim_m3_1 W=15.5 
 C {lab_pin.sym} 900 -30 0 1 {name=l11 sig_type=std_logic lab=s}
 C {lab_pin.sym} 900 30 0 1 {name=l12 sig_type=std_logic lab=vssa}
 T {15.5 x 15.5: second 0.5 pF half} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CIN model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l21 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1200 30 0 1 {name=l22 sig_type=std_logic lab=vssa}
+T {9 x 9 (0.17 pF): holds in firm while wr falls, so MW splits its charge alike on every cell (vref_lo also carries the bus) and close to the half MD takes back} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=rd}

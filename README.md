@@ -12,8 +12,9 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
  in[9:0], vref_lo, vref_hi
       |
  +----v------------------ mr_core -----------------------+
- | 12 x mr_cell: 4/0.15 write switch + 2/0.15 dummy,     |
- |   2 x 0.5 pF MIM, transmission-gate read --> bus      |
+ | 12 x mr_cell: 2/0.15 write switch + 1/0.15 dummy,     |
+ |   2 x 0.5 pF MIM, 0.17 pF on the input,               |
+ |   transmission-gate read --> bus                      |
  |   bus MIM (Cb about 0.2 pF), precharge to vref_lo     |
  |                     mr_buf (unity, folded cascode)    |
  +---------------------------|---------------------------+
@@ -105,25 +106,29 @@ off, a capture or calibration in progress is dropped and no new one starts.
 |---|---|
 | xschem/ | leaf cells: mr_cell, mr_buf, mr_comp, mr_ramp, mr_bias |
 | spice/ | mr_core (array, bus, buffer, drivers) and mr_top (the analog macro) |
+| layout/ | Magic Tcl script that draws mr_core, and its plot script |
 | rtl/ | controller mr_ctrl and its ngspice co-simulation wrapper |
 | benches/ | ngspice decks, one per bench |
 | scripts/ | post-processing of the capture and linearity benches |
 | tests/ | controller test in Icarus, script tests, planted faults |
-| signoff/ | sign-off configuration, locked limits and the open items |
+| signoff/ | sign-off configurations (modramp, mr_core), locked limits and the open items |
+| crossings/ | configuration of the crossings run, outside CI |
 | doc/ | design review and design failures |
 
 ## Build and test
 
-`make` netlists the cells, compiles the controller for co-simulation and runs a
-capture of all ten rails at typical, which prints the codes. `make test` builds
-everything from source, runs the controller test in Icarus and the script tests,
-then `signoff run` on each configuration in signoff/, and prints
-`signoff/pending`. `.ci/run` installs what the build needs and calls
-`make test`.
+`make` netlists the cells, compiles the controller for co-simulation, draws
+mr_core into build/layout/ and runs a capture of all ten rails at typical, which
+prints the codes. It takes about 20 minutes here. `make test` builds everything
+from source, runs the controller test in Icarus and the script tests, then
+`signoff run` on each configuration in signoff/, and prints `signoff/pending`.
+`.ci/run` installs what the build needs and calls `make test`. `make crossings`
+runs each block's shortest bench at the crossings of the supply, temperature
+and passive ranges (doc/crossings.rst), and CI does not run it.
 
 The project needs `signoff`, the sign-off tool of this design flow, together
-with ngspice 45, xschem, Icarus Verilog, Yosys and the sky130A kit under
-`$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed
+with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the
+sky130A kit under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
