@@ -220,7 +220,18 @@ Storage wiring spread
    The storage nodes of cells 0 to 4 carried 2.04 fF less wiring than the
    others [storage figures of the extraction]. A shield left of the first
    lane in the join channel and a wider bottom dummy plate brought that to
-   1.27 fF, against the 1 fF of the storage_match row.
+   1.27 fF, against the 1 fF of the storage_match row. The cause was the first
+   lane, which carries the lower halves of cells 0 to 4 and had no shield on
+   its left, where every other lane has one. That lane now gets a regular
+   shield, broken at each stub, and the spread is 0.07 fF [storage figures of
+   the extraction, signoff run of signoff/mr_core.toml].
+
+Shields too close to a wide plate
+   The first full shield beside that lane stood 0.315 um from a 15 um top
+   plate, and the shield ends 0.3 um from the plate's stubs, while wide
+   metal4 needs 0.4 um (58 m4.5ab errors in KLayout, met4.5a and met4.5b in
+   Magic) [signoff run of signoff/mr_core.toml, drc]. The lanes moved 0.45 um
+   right and every shield ends 0.6 um below its stub.
 
 Controller in co-simulation
 ---------------------------

@@ -27,42 +27,73 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-All figures below come from one CI run, `.ci/run` on a clean clone of commit
-cbb1a68 (894 s wall on 8 cores), and all are from the schematic: every block is
-simulated as transistors from its xschem netlist with estimated wire loads, and
-no layout is drawn yet. The worst value over the corners tt, ss_cold and ff_hot
-(and five mismatch seeds at tt where the row asks for them) is given. signoff's
-verdict for that run was SIGNOFF OPEN, with every miss listed in
-`signoff/pending`.
+The figures of signoff/modramp.toml below come from `signoff run
+signoff/modramp.toml -j 8` on commit 0063918, and every one of them is from the
+schematic: each block is simulated as transistors from its xschem netlist with
+estimated wire loads. The worst value over the corners tt, ss_cold and ff_hot
+(and five mismatch seeds at tt where the row asks for them) is given. The
+verdict of that run was SIGNOFF OPEN, with every miss listed in
+`signoff/pending`. The drawn core is judged on its own extraction in
+signoff/mr_core.toml (second table).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | ff_hot | met |
-| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | ff_hot | met |
-| First valid code after pd release (wake_first_code) | 8 us | 6.89 us | ff_hot | met |
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | tt, ff_hot | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 0 LSB | all | met |
+| First valid code after pd release (wake_first_code) | 8 us | 6.85 us | all | met |
 | Cells sampled (wake_sampled) | 10 | 10 | all | met |
 | Trim held through power-down (wake_trim_held) | 1 | 1 | all | met |
 | Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.061 us | ss_cold | met |
-| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 0 LSB | tt | met |
-| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | tt seed 1 | met |
+| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 1 LSB | tt | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | tt seeds 1, 4, 5 | met |
 | 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | met |
-| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.62 mV | ff_hot | reported |
+| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.16 mV | ff_hot | reported |
 | Pattern read-back (array_pattern) | 12 cells | 12 | all | met |
-| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.443 %FS | ff_hot | missed (tt 0.150, ss_cold 0.043) |
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.125 %FS | ff_hot | met (tt 0.047, ss_cold 0.035) |
 | Droop over 100 us (hold_droop) | 1 LSB | 0.21 LSB | ff_hot | met |
-| Buffer phase margin (buffer_phase_margin) | 60 deg | 66.0 deg | ff_hot | met |
-| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 85.4 deg | ss_cold | met |
+| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 70.3 deg | ff_hot | met |
+| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | met |
 | Bias start-up, supply ramp and pd (bias_startup) | 2 us | 1.02 us | ss_cold | met |
-| Analog current while converting (active_current) | 600 uA | 260 uA | tt | met |
-| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.38 uA | ff_hot | met |
-| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.143 LSB | ff_hot | met |
+| Analog current while converting (active_current) | 600 uA | 244 uA | tt | met |
+| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.32 uA | ff_hot | met |
+| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.130 LSB | ff_hot | met |
+| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | missed (tt 0.132, ss_cold 0.077) |
+| Ramp slope, 150 mV step of vdda (ramp_supply_vdda, own row) | 0.117 % | 0.038 % | ss_cold | met |
+| Ramp slope, 150 mV step of vccd (ramp_supply_vccd, own row) | 0.117 % | 0.0043 % | ss_cold | met |
+| Full-scale move, vdda step (full_scale_supply_vdda, own row) | 0.3 count | 0.146 count | ss_cold | met |
+| Full-scale move, vccd step (full_scale_supply_vccd, own row) | 0.3 count | 0.016 count | ss_cold | met |
+| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.007 LSB | ss_cold | met |
 | cal_time, cal_inl, model_agreement, logic_bench, logic_reset, flow_* | | | | not built |
 
-The codes of that run were exactly 256, 128 and 0 for 0.8 V, 0.5 V and ref_lo
-at tt and ss_cold, and 256, 127 and 1 at ff_hot. ref_hi, converted last, read
-255 at tt and 256 at ss_cold and ff_hot. The untrimmed ramp slope (trim 0x80)
-was 0.81, 1.03 and 1.34 of nominal at ss_cold, tt and ff_hot, inside the trim
-range. The planted start-up fault was caught.
+The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) passes DRC
+in KLayout and Magic, LVS and C extraction in `signoff run signoff/mr_core.toml`
+on this commit's layout, and its planted fault (one capacitor half of cell 11
+left off its storage node) is caught by LVS. The figures below are from that
+run, on the extracted core with mr_bias and mr_comp as schematics.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.019 | 0.017 | 0.068 | open: mr_bias and mr_comp not drawn |
+| Storage wiring spread (storage_match, own row) | 1 fF | 0.07 | | | met |
+| Storage-to-storage coupling (storage_coupling, own row) | 0.5 fF | 0 | | | met |
+
+Each storage node carries 165.0 fF of extracted wiring, and 1.2 fF of it couples
+to the bus, equally on every cell. The read gain a1 is 0.777 at tt on the
+extraction against 0.808 on the schematic.
+
+The supply steps go down by 150 mV at tt and ff_hot, and up at ss_cold, whose
+1.62 V is the bottom of the range.
+
+The codes of that run for 0.8 V, 0.5 V, ref_lo and ref_hi (converted last)
+were 256, 129, 0 and 256 at tt, 256, 128, 0 and 256 at ss_cold, and 256, 127, 0
+and 255 at ff_hot. The untrimmed ramp slope (trim 0x80) was 0.83, 1.05 and 1.34
+of nominal at ss_cold, tt and ff_hot, inside the trim range. The worst cell's
+gain against the line through the references, as its error at full scale, was
+0.71, 0.41 and 1.91 LSB at tt, ss_cold and ff_hot (linearity bench,
+gain_err_lsb). A cell near 0.2 V magnifies any error by 0.6 V / (V - 0.2 V) in
+that figure, so on the schematic it mostly shows the buffer's bend. The capture
+took 384,867, 413,526 and 362,216 transient time points at tt, ss_cold and
+ff_hot. The planted start-up fault was caught.
 
 ## How it works
 
