@@ -2,7 +2,9 @@ mr_ramp slope, trim range, start level, linearity, wake and supply rejection
 
 .param code_b0=0 code_b1=0 code_b2=0 code_b3=0 code_b4=0 code_b5=0 code_b6=0 code_b7=1
 .param wake=0
-.options reltol=1e-5
+* Trapezoidal integration stalled at the pd edge of the wake run at ff, 1.62 V
+* and 85 C (timestep too small), so the deck integrates with gear.
+.options reltol=1e-5 method=gear
 
 * supplies, each stepped alone by 150 mV towards the middle of 1.62 to 1.98 V
 .param dvdda=0 dvccd=0

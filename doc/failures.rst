@@ -325,6 +325,15 @@ Simulator tolerance that moves raw counts
    count of a decision, so any tolerance change moves some of them, and the
    deck keeps ngspice's setting.
 
+Ramp bench stalled at a crossing
+   At ff, 1.62 V and 85 C the wake run of the ramp bench stopped at the pd
+   edge with "timestep too small" on the vccd source, and the whole run gave
+   no figures [make crossings, ff_low_hot]. The same run with a 100 ps edge or
+   with gear integration went through and gave a wake error of 0.00025 % and
+   0.00005 %, so the circuit wakes as it should. The deck now integrates with
+   gear, which moved the ramp's rows at tt, ss_cold and ff_hot by less than
+   0.1 % of their values [ramp, each corner].
+
 Calibration at risk of a pd abort
    pd was first raised at a fixed 69 us. Calibration ended between 64.8 and
    66.9 us at every corner and seed [CI 353d4e3], but the longest plausible
