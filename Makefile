@@ -43,8 +43,12 @@ $(COSIM): rtl/mr_ctrl_cosim.sv rtl/mr_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # calibration, power-down and a capture of all ten rails at typical
+# signoff sim exits 1 while model_agreement has no figure (signoff/pending),
+# so the printed codes decide whether the capture ran
 capture: build
-	signoff sim signoff/modramp.toml capture --corner tt --samples 0 --at all_rails=1 --out build/capture
+	rm -rf build/capture
+	-signoff sim signoff/modramp.toml capture --corner tt --samples 0 --at all_rails=1 --out build/capture
+	@grep -H '^code_' build/capture/spec/capture/*/post.log
 
 logic-test:
 	tests/logic/run

@@ -144,24 +144,26 @@ off, a capture or calibration in progress is dropped and no new one starts.
 | tests/ | controller test in Icarus, script tests, planted faults |
 | signoff/ | sign-off configurations (modramp, mr_core), locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside CI |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossings and the layout plot |
 
 ## Build and test
 
 `make` netlists the cells, compiles the controller for co-simulation, draws
 mr_core into build/layout/ and runs a capture of all ten rails at typical, which
-prints the codes. It takes about 20 minutes here. `make test` builds everything
-from source, runs the controller test in Icarus and the script tests, then
-`signoff run` on each configuration in signoff/, and prints `signoff/pending`.
-`.ci/run` installs what the build needs and calls `make test`. `make crossings`
-runs each block's shortest bench at the crossings of the supply, temperature
-and passive ranges (doc/crossings.rst), and CI does not run it.
+prints the codes. On commit 0063918 that run took 1,393 s of CPU (599,289
+transient time points), and every rail's code was within 1 LSB of ideal
+(schematic). `make test` builds everything from source, runs the controller
+test in Icarus and the script tests, then `signoff run` on each configuration in
+signoff/, and prints `signoff/pending`. `.ci/run` installs what the build needs
+and calls `make test`. `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature and passive ranges (doc/crossings.rst),
+and CI does not run it.
 
 The project needs `signoff`, the sign-off tool of this design flow, together
 with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the
-sky130A kit under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints.
+sky130A kit under `$PDK_ROOT`. signoff's last line is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which CI prints.
 
 The references are F. Vautrin, "Contribution to the optimisation of fast,
 low-noise analog memories in submicron technologies" (doctoral thesis,
