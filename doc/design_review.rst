@@ -182,7 +182,9 @@ limit was eased.
        linearity bench need the subcircuits of its cells and its bias.
      - signoff/mr_core.toml of kind analog lists mr_cell, mr_buf and mr_bias
        without layout, beside the drawn mr_core.
-     - signoff run of signoff/mr_core.toml (drc, lvs, pex, cell_linearity)
+     - signoff run of signoff/mr_core.toml (drc, lvs and pex pass; the
+       cell_linearity figure is met on the extraction, and the row stays
+       pending until mr_bias and mr_comp, which its bench needs, are drawn)
    * - M6
      - medium
      - The stability bench loaded mr_buf with 30 fF for the comparator, while
