@@ -145,8 +145,8 @@ Bit weights off the width ratio
 
 Slope that followed vdda
    Calibrated at tt and 1.8 V, with both supplies stepped to 1.65 V in
-   power-down, the capture read 261 for 0.8 V [capture deck with stepped
-   supplies, tt]. The DAC units' drains sat on vp, a gate-source voltage below
+   power-down, the capture read 261 for 0.8 V [scratch copy of the capture
+   deck with stepped supplies, tt]. The DAC units' drains sat on vp, a gate-source voltage below
    vdda, so every unit's current moved with vdda: 2.28 % at tt, 3.09 % at
    ss_cold and 1.85 % at ff_hot for 150 mV, while vccd moved it 0.03 % [ramp,
    each corner]. An lvt NMOS cascode (MNK) now holds the units' drains at the

@@ -73,6 +73,12 @@ def storage_figures(caps, cells=CELLS):
     missing = sorted(node for node, farads in total.items() if farads == 0.0)
     if missing:
         raise MeasureError(f"no wiring capacitance on {', '.join(missing)}")
+
+    # every read gate sits on the bus, so an extraction with coupling shows it
+    uncoupled = sorted(node for node, farads in to_bus.items() if farads == 0.0)
+    if uncoupled:
+        raise MeasureError(f"no coupling to the bus on {', '.join(uncoupled)}: "
+                           "netlist without coupling capacitance?")
     femto = {node: farads * 1e15 for node, farads in total.items()}
     bus_femto = [farads * 1e15 for farads in to_bus.values()]
     figures = {

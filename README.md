@@ -68,7 +68,8 @@ signoff/mr_core.toml (second table).
 The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) passes DRC
 in KLayout and Magic, LVS and C extraction in `signoff run signoff/mr_core.toml`
 on this commit's layout, and its planted fault (one capacitor half of cell 11
-left off its storage node) is caught by LVS. The figures below are from that
+left off its storage node) is caught by LVS. doc/mr_core_layout.png is drawn
+from build/layout/mr_core.gds by layout/plot.py. The figures below are from that
 run, on the extracted core with mr_bias and mr_comp as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -101,9 +102,10 @@ A capture starts with every cell tracking its input for 50 cycles at 50 MHz.
 wr then falls on all twelve cells together and the dummy switches take back the
 write switches' channel charge. Each enabled cell is then read in turn: the bus
 is held at vref_lo, the cell's read gate closes, the cell shares its charge with
-the bus (read gain a1 = Cs / (Cs + Cb), 0.81 in the linearity bench at tt on the
-schematic) and the buffer settles for 15 cycles. The ramp is then released and the controller counts cycles until the
-latch reports the ramp above the buffer output. The code is that count less the
+the bus (read gain a1 = Cs / (Cs + Cb), 0.808 at tt in the linearity bench of
+the signoff run on 0063918, schematic) and the buffer settles for 15 cycles. The
+ramp is then released and the controller counts cycles until the latch reports
+the ramp above the buffer output. The code is that count less the
 offset code, so the 0.2 V reference converts to 0.
 
 Calibration trims the ramp so that the two reference cells lie 256 counts
