@@ -10,7 +10,7 @@ LAYOUT := build/layout/mr_core.gds build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all build netlists rtl layout capture test logic-test script-test signoff-run crossings clean
+.PHONY: all build netlists rtl layout capture transistor-cal test logic-test script-test signoff-run crossings clean
 
 all: build capture
 
@@ -42,13 +42,18 @@ $(COSIM): rtl/mr_ctrl_cosim.sv rtl/mr_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# calibration, power-down and a capture of all ten rails at typical
-# signoff sim exits 1 while model_agreement has no figure (signoff/pending),
-# so the printed codes decide whether the capture ran
+# the model's calibration from block runs, then a capture of all ten rails at typical
 capture: build
 	rm -rf build/capture
-	-signoff sim signoff/modramp.toml capture --corner tt --samples 0 --at all_rails=1 --out build/capture
-	@grep -H '^code_' build/capture/spec/capture/*/post.log
+	signoff sim signoff/modramp.toml capture_rails --corner tt --out build/capture
+	@grep -h '^code_\|^err_' build/capture/spec/capture_rails/tt/command.log
+
+# the controller's own calibration on the transistors, then all ten rails; about
+# 100 us of transient, so outside CI. Other rows of the limits file have no bench there.
+transistor-cal: build
+	rm -rf build/transistor_cal
+	-signoff sim transistor_cal/transistor_cal.toml capture --corner tt --samples 0 --at all_rails=1 --out build/transistor_cal
+	@grep -H '^code_' build/transistor_cal/spec/capture/*/post.log
 
 logic-test:
 	tests/logic/run

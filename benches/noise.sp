@@ -101,80 +101,54 @@ c_check r_check 0 1p
 
 .control
 set num_threads=1
+set numdgt=12
 
-* Figures are kept in the const plot, since every analysis opens a new plot.
+* Every analysis opens a new plot, so the figures are kept in the const plot
+* and printed from there. scripts/noise.py refers them to the cell.
 op
 setplot const
-let lsb = 0.6 / 256
-let cell_farad = 1e-12
-let read_gain = 0.82
+let temp_c = @r_hold1[temp]
+let check_farad = @c_check[capacitance]
+print temp_c check_farad
 * Flicker noise matters little: below 100 kHz the buffer gives 30 uV of its
 * 204 uV at tt.
 let f_low = 10
 let f_high = 1e9
 let f_wide = 1e10
-let kelvin = @r_hold1[temp] + 273.15
-let vn_ktc = sqrt(boltz * kelvin / cell_farad)
 
 * res_high_po must make noise, or the preamp's loads read quiet
 noise v(r_check) vlevel dec 50 $&f_low 1e11
 set result = $curplot
 setplot const
-let res_noise_ratio = {$result}.onoise_total / vn_ktc
-echo "res_noise_ratio = $&res_noise_ratio"
+let check_noise_v = {$result}.onoise_total
+print check_noise_v
 
 * buffer and read path, at vbuf, which follows the bus in unity gain
 * At 20 points a decade the integral to 10 GHz read 30% high, so 50 are used.
 noise v(vbuf) vlevel dec 50 $&f_low $&f_high
 set result = $curplot
 setplot const
-let vn_buf = {$result}.onoise_total
+let buf_noise_v = {$result}.onoise_total
 noise v(vbuf) vlevel dec 50 $&f_low $&f_wide
 set result = $curplot
 setplot const
-let buf_band_ratio = {$result}.onoise_total / vn_buf
+let buf_noise_wide_v = {$result}.onoise_total
+print buf_noise_v buf_noise_wide_v
 
-* preamp, integrated at its output and divided by its low-frequency gain
+* preamp, integrated at its output, and its low-frequency gain
 noise v(xpre.da, xpre.db) vp_level dec 50 $&f_low $&f_high
 set result = $curplot
 setplot const
-let vn_preamp_out = {$result}.onoise_total
+let preamp_noise_v = {$result}.onoise_total
 noise v(xpre.da, xpre.db) vp_level dec 50 $&f_low $&f_wide
 set result = $curplot
 setplot const
-let preamp_band_ratio = {$result}.onoise_total / vn_preamp_out
+let preamp_noise_wide_v = {$result}.onoise_total
+print preamp_noise_v preamp_noise_wide_v
 save v(xpre.da) v(xpre.db)
 ac dec 10 $&f_low 1e3
-let preamp_gain = abs(v(xpre.da) - v(xpre.db))
-let gain_low = preamp_gain[0]
-let vn_preamp = vn_preamp_out / gain_low
-echo "preamp_gain = $&gain_low"
-echo "buf_band_ratio = $&buf_band_ratio"
-echo "preamp_band_ratio = $&preamp_band_ratio"
-
-* bus precharge kT/C, as left on the bus after sharing with the cell
-let vn_ktc_bus = vn_ktc * sqrt((1 - read_gain) / read_gain)
-
-* referred to the cell
-let vn_total = sqrt((vn_buf / read_gain)^2 + (vn_preamp / read_gain)^2 + vn_ktc^2 + vn_ktc_bus^2)
-let vn_buf_uv = vn_buf / read_gain * 1e6
-let vn_preamp_uv = vn_preamp / read_gain * 1e6
-let vn_ktc_uv = vn_ktc * 1e6
-let vn_ktc_bus_uv = vn_ktc_bus * 1e6
-let vn_lsb = vn_total / lsb
-echo "vn_buf_uv = $&vn_buf_uv"
-echo "vn_preamp_uv = $&vn_preamp_uv"
-echo "vn_ktc_uv = $&vn_ktc_uv"
-echo "vn_ktc_bus_uv = $&vn_ktc_bus_uv"
-
-* The total is withheld, so the row fails, when poly resistors are silent or
-* when the noise still grows above f_high.
-let res_ok = abs(res_noise_ratio - 1) lt 0.05
-let band_ok = (buf_band_ratio lt 1.05) & (preamp_band_ratio lt 1.05)
-if res_ok & band_ok
-  echo "vn_lsb = $&vn_lsb"
-else
-  echo "vn_lsb withheld: res_high_po noise or the noise band is out of range"
-end
+let gain = abs(v(xpre.da) - v(xpre.db))
+let preamp_gain = gain[0]
+print preamp_gain
 .endc
 .end

@@ -81,50 +81,22 @@ cload ramp vssa 80f
 .control
 set num_threads=1
 save v(ramp) v(vref_lo) i(vdda)
-let lsb = 1.95e-3
-let nominal = 97.3e3
-let t_go = 2.3801e-6
 
-* Slope is taken from 0.2 to 0.70 V, linearity up to 0.76 V so that the
-* ramp keeps its headroom above full scale at ss_cold.
+* Each run writes its waveforms for scripts/ramp.py, at full precision since
+* the supply figures are changes of a few ppm in the slope.
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
 * code 128, settled
 tran 1n 16u 0 2n
-meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
-meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
-meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
-meas tran v_a find v(ramp) at=2.48u
-meas tran v_b find v(ramp) at=2.88u
-meas tran ref_go find v(vref_lo) at=2.3801u
-meas tran i_run avg i(vdda) from=3.4u to=5.4u
-let slope = 0.5/(t_hi - t_lo)
-let slope_share = slope/nominal
-let start_lsb = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
-let window = (time ge t_lo)*(time le t_top)
-let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
-let settled_slope = (v_b - v_a)/0.4e-6
-let iramp_ua = -i_run*1e6
-set settled = "$&settled_slope"
-set inl_128 = "$&inl"
-set slope_nominal = "$&slope"
-set start_nominal = "$&start_lsb"
-echo "slope_share = $&slope_share"
-echo "start_lsb = $&start_lsb"
-echo "iramp_ua = $&iramp_ua"
+wrdata ramp_128.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 0
 alterparam code_b7=0
 reset
 tran 1n 16u 0 2n
-meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
-meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
-meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
-let slope = 0.5/(t_hi - t_lo)
-let slope_lo_share = slope/nominal
-let window = (time ge t_lo)*(time le t_top)
-let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
-set inl_0 = "$&inl"
-echo "slope_lo_share = $&slope_lo_share"
+wrdata ramp_0.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 255
 alterparam code_b0=1
@@ -137,24 +109,9 @@ alterparam code_b6=1
 alterparam code_b7=1
 reset
 tran 1n 16u 0 2n
-meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
-meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
-meas tran t_top when v(ramp)=0.76 rise=1 td=2.39u
-let slope = 0.5/(t_hi - t_lo)
-let slope_hi_share = slope/nominal
-let window = (time ge t_lo)*(time le t_top)
-let inl = vecmax(abs(v(ramp) - 0.2 - (time - t_lo)*slope)*window)/lsb
-echo "slope_hi_share = $&slope_hi_share"
-let inl_max = inl
-if $inl_0 > inl_max
-  let inl_max = $inl_0
-end
-if $inl_128 > inl_max
-  let inl_max = $inl_128
-end
-echo "ramp_inl_lsb = $&inl_max"
+wrdata ramp_255.txt v(ramp) v(vref_lo) i(vdda)
 
-* code 128 after a wake, same windows as the settled run
+* code 128 after a wake
 alterparam code_b0=0
 alterparam code_b1=0
 alterparam code_b2=0
@@ -166,51 +123,20 @@ alterparam code_b7=1
 alterparam wake=1
 reset
 tran 1n 6u 0 2n
-meas tran v_a find v(ramp) at=2.48u
-meas tran v_b find v(ramp) at=2.88u
-meas tran i_pd avg i(vdda) from=0.5u to=0.95u
-let wake_slope = (v_b - v_a)/0.4e-6
-let wake_err_pct = abs(wake_slope/$settled - 1)*100
-let ipd_ua = -i_pd*1e6
-echo "wake_err_pct = $&wake_err_pct"
-echo "ipd_ua = $&ipd_ua"
+wrdata ramp_wake.txt v(ramp) v(vref_lo) i(vdda)
 
-* code 128 with each supply stepped alone, settled as the first run. The
-* figures are absolute changes against that run, in % and in LSB. Full scale
-* sits 256 + start_lsb counts above the ramp start, so its move in counts
-* adds the slope's share of that span to the start's move, both taken as
-* positive.
+* code 128 with each supply stepped alone
 alterparam wake=0
 alterparam dvdda=0.15
 reset
 tran 1n 10u 0 2n
-meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
-meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
-meas tran ref_go find v(vref_lo) at=2.3801u
-let slope = 0.5/(t_hi - t_lo)
-let start = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
-let slope_vdda_pct = abs(slope/$slope_nominal - 1)*100
-let start_vdda_lsb = abs(start - $start_nominal)
-echo "slope_vdda_pct = $&slope_vdda_pct"
-let full_scale_vdda_count = (256 + $start_nominal)*slope_vdda_pct/100 + start_vdda_lsb
-echo "start_vdda_lsb = $&start_vdda_lsb"
-echo "full_scale_vdda_count = $&full_scale_vdda_count"
+wrdata ramp_vdda.txt v(ramp) v(vref_lo) i(vdda)
 
 alterparam dvdda=0
 alterparam dvccd=0.15
 reset
 tran 1n 10u 0 2n
-meas tran t_lo when v(ramp)=0.2 rise=1 td=2.39u
-meas tran t_hi when v(ramp)=0.70 rise=1 td=2.39u
-meas tran ref_go find v(vref_lo) at=2.3801u
-let slope = 0.5/(t_hi - t_lo)
-let start = (ref_go - (0.2 - slope*(t_lo - t_go)))/lsb
-let slope_vccd_pct = abs(slope/$slope_nominal - 1)*100
-let start_vccd_lsb = abs(start - $start_nominal)
-echo "slope_vccd_pct = $&slope_vccd_pct"
-let full_scale_vccd_count = (256 + $start_nominal)*slope_vccd_pct/100 + start_vccd_lsb
-echo "start_vccd_lsb = $&start_vccd_lsb"
-echo "full_scale_vccd_count = $&full_scale_vccd_count"
+wrdata ramp_vccd.txt v(ramp) v(vref_lo) i(vdda)
 .endc
 
 .end

@@ -69,6 +69,8 @@ cwire_ramp ramp vssa 50f
 set num_threads=1
 save xbuf020.out xbuf020.inn xbuf030.out xbuf030.inn xbuf045.out xbuf045.inn xbuf070.out xbuf070.inn vi_o vi_g
 ac dec 40 10 1e9
+set wr_singlescale
+set wr_vecnames
 
 foreach level 020 030 045 070
   let loop = -v(xbuf{$level}.out) / v(xbuf{$level}.inn)
@@ -83,6 +85,11 @@ foreach level 020 030 045 070
   echo gain_db = $&gain
   echo ugf_mhz = $&ugf
   echo pm_deg = $&margin
+
+  * loop gain against frequency, at full precision
+  set numdgt=12
+  wrdata buf_loop_{$level}.txt loop_db loop_deg
+  unset numdgt
 end
 
 * ramp loop, margin against the loop's own phase at 10 Hz

@@ -157,15 +157,19 @@ limit was eased.
        kept only where codes and figures do not move, and time-outs are sized
        for a machine four times slower per core. The capture only becomes
        short once its codes come from the model.
-     - capture (tranpoints); pending (ci_slow_machine, mr_model)
+     - capture (tranpoints and the block runs' block_tranpoints and
+       slope_tranpoints, codes loaded from the model); the CI wall time in
+       signoff/pending while it misses on the slow machine
    * - M3
      - high
      - With trim and offset taken from a model, every model error lands on
        every transistor code, and one count already fails a wake row at
        ff_hot.
      - The model takes every parameter that places the reference crossings,
-       from block runs that share the capture's mismatch draw.
-     - pending (mr_model, model_agreement)
+       from block runs that share the capture's mismatch draw. Full ramps are
+       measured at every trim code that the model's calibration leans on.
+     - capture (model_agree_lsb; own rows model_raw_counts and same_draw) at
+       every corner and seed
    * - M4
      - medium
      - Point-symmetric halves force storage wires across the array. A few fF
@@ -201,5 +205,5 @@ limit was eased.
        supplies, so a 150 mV step of either moves full scale by at most 0.3
        count.
      - ramp and comp (rows ramp_supply_vdda, ramp_supply_vccd,
-       full_scale_supply_vdda, full_scale_supply_vccd, comp_supply_vdda); a
-       capture with stepped supplies waits for the short capture
+       full_scale_supply_vdda, full_scale_supply_vccd, comp_supply_vdda), and
+       capture_step (own rows step_err_mid, step_err_ref_lo, step_err_full)

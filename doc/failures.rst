@@ -339,3 +339,76 @@ Calibration at risk of a pd abort
    66.9 us at every corner and seed [CI 353d4e3], but the longest plausible
    calibration takes 3784 cycles (75.7 us), and a slower one would have been
    aborted by pd. pd now rises at 76.5 us.
+
+Model and its block runs
+------------------------
+
+Ramp crossings moved by the simulator's tolerance
+   With ngspice's default reltol of 1e-3, one block run put a ramp's crossing
+   of 0.65 V at 4,638.9 ns with 5 ns steps and at 4,660.3 ns with 0.5 ns steps
+   (1.1 counts apart), and the clocked run at 4,648.9 ns [scratch block decks,
+   tt]. The Newton tolerance lets the ramp current be off by up to 0.1 % at
+   every time point, so the error grows with the number of points. At reltol
+   1e-4 the same crossings agreed within 0.2 ns whatever the step, and at 1e-5
+   they did not move further. The block runs and the capture now run at 1e-4.
+   The old capture, at 1e-3, therefore carried up to a count of simulator error
+   in its raw counts, which is also why xtrtol seemed to move them.
+
+Block runs with the latch clock running
+   A block run with the clock running took 64,500 time points for 26.8 us,
+   against 6,300 with the clock held low, and moved the ramp's crossings by at
+   most 2.4 ns and the buffer output by about 50 uV at reltol 1e-4 [scratch
+   block decks, tt]. The block runs hold the clock low except on nine short
+   ramps.
+
+Ramp start not a parabola
+   The first fit took the ramp as a line bent by its level, and put the
+   decisions of the block runs up to 0.28 count away from the preamp's zero
+   crossings [blocks, tt]. The ramp current settles over about 1 us after the
+   release, so the ramp lags a line by about 25 ns. The fit now has that lag
+   and its time constant, and the decisions lie within 0.013 count.
+
+Latch aperture
+   The first model-calibrated capture read 267, 12 and 267 raw counts for
+   0.8 V, ref_lo and ref_hi where the model said 268, 13 and 268, and 0.8 V
+   read 255 [capture, tt, command bench]. The model decided at the first clock
+   edge after the preamp's zero crossing, but the latch keeps integrating the
+   preamp for about 10 ns after its edge, so it decides a cycle early whenever
+   the crossing falls in that window. The block runs now clock the latch on
+   nine short ramps released at nine phases of the clock, and bound the
+   aperture by the edges at which each one decided (10.3 +- 2.1 ns at tt). The
+   next capture read 268, 140, 12 and 268 at tt and ss_cold, as the model did.
+
+Capture stopped at its start at ff_hot
+   With pd high from the start, the capture at ff_hot stopped 1.5 ns in with
+   "timestep too small" on vccd, as the controller's first outputs reached the
+   drivers [capture, ff_hot]. The capture and block runs now integrate with
+   gear, as the ramp bench already did.
+
+Offset from four drifting reads
+   Each read of a cell leaves it at the bus level less 0.6 mV, which the read
+   switch takes with it [blocks, tt]. The four ref_lo conversions behind the
+   offset therefore fall by about a third of a count each, and their rounded
+   mean can be one count below the single ref_lo read of a capture. The model
+   has this charge (read_kick), so its offset is the one that the transistors'
+   own calibration would give. On the extracted core at tt ref_lo then read 1
+   [capture, tt, extracted]. It is not mended.
+
+Controller bench on the model
+   The first run of the controller bench around the model failed 24 of 32
+   cases, because the model's cells now lose charge on every read and the
+   cases had assumed fixed levels [tests/logic/run]. Each case now clears the
+   read charge, drift and ramp lag, and sets the bus transfer so that a read of
+   ref_lo leaves it where it was. A clock edge while rst_n is unknown runs the
+   default branch of the state case in Icarus and hid an unreset register, so
+   the reset test sends no clock edge before the reset.
+
+Flow
+----
+
+Routing violations at the core edge
+   With the flow's 1 um core margin the first run needed 26 detailed-routing
+   iterations and 4 minutes, and left met3 spacing violations between the
+   ports rst_n, code[0] and code[5] and the power grid's via stacks at the
+   right edge [flow/run.sh, first run]. A 4 um core margin routed clean in 5
+   iterations.

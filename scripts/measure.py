@@ -5,6 +5,9 @@ import os
 import re
 import sys
 
+import numpy
+from numpy.polynomial import polynomial
+
 FULL_SCALE = 0.6
 LSB = FULL_SCALE / 256
 RANGE_LOW = 0.2
@@ -44,40 +47,23 @@ def worst(values, what):
 
 # least squares
 
-def solve(matrix, vector):
-    size = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise MeasureError("fit: singular system, too few distinct levels")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for k in range(column, size + 1):
-                rows[row][k] -= factor * rows[column][k]
-    solution = [0.0] * size
-    for row in reversed(range(size)):
-        total = rows[row][size] - sum(rows[row][k] * solution[k] for k in range(row + 1, size))
-        solution[row] = total / rows[row][row]
-    return solution
-
-
 def polyfit(x, y, degree):
     """Least-squares coefficients c0..c_degree of y = sum c_k x^k."""
     if len(x) != len(y):
         raise MeasureError("fit: x and y differ in length")
     if len(x) <= degree:
         raise MeasureError(f"fit: {len(x)} points for degree {degree}")
-
-    # scaled abscissa keeps the normal equations well conditioned
-    scale = max(abs(value) for value in x) or 1.0
-    u = [value / scale for value in x]
-    size = degree + 1
-    matrix = [[sum(p ** (i + j) for p in u) for j in range(size)] for i in range(size)]
-    vector = [sum(q * p ** i for p, q in zip(u, y)) for i in range(size)]
-    scaled = solve(matrix, vector)
-    return [c / scale ** k for k, c in enumerate(scaled)]
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if not (numpy.isfinite(x).all() and numpy.isfinite(y).all()):
+        raise MeasureError("fit: input is not finite")
+    try:
+        coefficients, (_, rank, _, _) = polynomial.polyfit(x, y, degree, full=True)
+    except numpy.linalg.LinAlgError as error:
+        raise MeasureError(f"fit: {error}") from None
+    if rank <= degree:
+        raise MeasureError("fit: singular system, too few distinct levels")
+    return [float(c) for c in coefficients]
 
 
 def evaluate(coefficients, x):
@@ -145,6 +131,124 @@ def cell_gain_error_lsb(applied, read, low, high, codes=256):
     return worst(errors, "cell gain errors")
 
 
+# waveforms
+
+def series(time, values, what):
+    """Time and values as finite float arrays of equal length, with time in order."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"{what}: time and values differ in shape")
+    if len(time) < 2:
+        raise MeasureError(f"{what}: fewer than two points")
+    if not (numpy.isfinite(time).all() and numpy.isfinite(values).all()):
+        raise MeasureError(f"{what}: not finite")
+    if (numpy.diff(time) < 0).any():
+        raise MeasureError(f"{what}: time runs backwards")
+    return time, values
+
+
+def check_span(time, t_from, t_to, what):
+    if not t_from < t_to:
+        raise MeasureError(f"{what}: window {t_from:g} to {t_to:g} is empty")
+    if t_from < time[0] or t_to > time[-1]:
+        raise MeasureError(f"{what}: window {t_from:g} to {t_to:g} lies outside "
+                           f"the data, {time[0]:g} to {time[-1]:g}")
+
+
+def value_at(time, values, when):
+    """Value at one time, by linear interpolation."""
+    time, values = series(time, values, "value")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"value: {when:g} lies outside the data, {time[0]:g} to {time[-1]:g}")
+    return float(numpy.interp(when, time, values))
+
+
+def window(time, values, t_from, t_to):
+    """Points from t_from to t_to, with interpolated end points."""
+    inside = (time > t_from) & (time < t_to)
+    ends = numpy.interp([t_from, t_to], time, values)
+    return (numpy.concatenate(([t_from], time[inside], [t_to])),
+            numpy.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def crossing_time(time, values, level, rising=True, after=None, last=False):
+    """Time at which values cross level, linearly interpolated; the first one after
+    'after', or the last one."""
+    time, values = series(time, values, "crossing")
+    before, behind = values[:-1], values[1:]
+    if rising:
+        edges = numpy.flatnonzero((before < level) & (behind >= level))
+    else:
+        edges = numpy.flatnonzero((before > level) & (behind <= level))
+    fraction = (level - before[edges]) / (behind[edges] - before[edges])
+    times = time[edges] + fraction * (time[edges + 1] - time[edges])
+    if after is not None:
+        times = times[times >= after]
+    if not len(times):
+        edge = "rising" if rising else "falling"
+        since = "" if after is None else f" after {after:g}"
+        raise MeasureError(f"crossing: no {edge} crossing of {level:g}{since}")
+    return float(times[-1] if last else times[0])
+
+
+def average(time, values, t_from, t_to):
+    """Trapezoidal mean over t_from to t_to."""
+    time, values = series(time, values, "average")
+    check_span(time, t_from, t_to, "average")
+    time, values = window(time, values, t_from, t_to)
+    area = numpy.sum((values[1:] + values[:-1]) * numpy.diff(time)) / 2
+    return float(area / (t_to - t_from))
+
+
+def settle_time(time, values, start, final_from, final_to, tolerance):
+    """Time from start until values enter the band of +-tolerance around their
+    average over final_from to final_to, for good.
+
+    The entry is interpolated on the band's edge after the last point outside,
+    and a signal still outside at final_to has not settled.
+    """
+    time, values = series(time, values, "settling")
+    final = average(time, values, final_from, final_to)
+    if final == 0:
+        raise MeasureError("settling: final value is zero, so the band is empty")
+    if not start < final_from:
+        raise MeasureError(f"settling: start {start:g} is not before the final window")
+    check_span(time, start, final_to, "settling")
+    band = tolerance * abs(final)
+    time, values = window(time, values, start, final_to)
+    outside = numpy.flatnonzero(abs(values - final) > band)
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    if k == len(values) - 1:
+        raise MeasureError(f"settling: outside the band at {final_to:g}")
+    edge = final + math.copysign(band, values[k] - final)
+    fraction = (edge - values[k]) / (values[k + 1] - values[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]) - start)
+
+
+def slope_share(t_a, t_b, v_a, v_b, nominal):
+    """Slope between two points of a ramp, as a share of the nominal slope."""
+    if not t_b > t_a:
+        raise MeasureError(f"slope: second time {t_b:g} is not after the first {t_a:g}")
+    if not nominal > 0:
+        raise MeasureError(f"slope: nominal slope {nominal:g} is not positive")
+    return (v_b - v_a) / (t_b - t_a) / nominal
+
+
+def ramp_wake_error_pct(first_a, first_b, settled_a, settled_b):
+    """Slope of the first ramp after a wake against a settled one, in % (positive
+    when the first is steeper), from the times at which each passes the same two
+    levels."""
+    first = first_b - first_a
+    settled = settled_b - settled_a
+    if not (first > 0 and settled > 0):
+        raise MeasureError(f"ramp wake: level times out of order, first ramp {first:g} s, "
+                           f"settled ramp {settled:g} s")
+    return (settled / first - 1) * 100
+
+
 # conversion
 
 def ideal_code(volts):
@@ -163,6 +267,34 @@ def read_text(path):
             return handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+
+
+def read_wrdata(path, names):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames."""
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0]
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        if header.count(name) > 1:
+            raise MeasureError(f"{path}: column {name} twice")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no rows")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled row {' '.join(fields)!r}") from None
+    table = numpy.array(rows)
+    if not numpy.isfinite(table).all():
+        raise MeasureError(f"{path}: not finite")
+    return {name: table[:, header.index(name)] for name in names}
 
 
 def read_figures(path, names):
@@ -221,6 +353,9 @@ def read_events(path):
         "cal_fail": ("trim", "offset"),
         "wr_fall": (),
         "pd": ("level",),
+        "release": (),
+        "cross": ("chan", "picoseconds"),
+        "input": ("nanovolts",),
     }
     events = []
     for number, line in enumerate(read_text(path).splitlines(), 1):
@@ -258,3 +393,34 @@ def post_main(name, measure_folder):
     for figure, value in lines:
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+# code sweep
+
+def code_transitions(levels, codes, first, last):
+    """Input level at which the code first reaches each of first..last, from a rising sweep."""
+    if len(levels) != len(codes) or len(levels) < 2:
+        raise MeasureError("sweep: levels and codes differ in length or are too few")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise MeasureError("sweep: levels do not rise")
+    transitions = {}
+    for level, code in zip(levels, codes):
+        for target in range(first, last + 1):
+            if target not in transitions and code >= target:
+                transitions[target] = level
+    missing = [k for k in range(first, last + 1) if k not in transitions]
+    if missing:
+        raise MeasureError(f"sweep: code {missing[0]} is never reached")
+    return [transitions[k] for k in range(first, last + 1)]
+
+
+def inl_lsb(transitions):
+    """Largest distance of a transition from the line through the end transitions, in
+    LSB of that line."""
+    if len(transitions) < 3:
+        raise MeasureError("inl: fewer than three transitions")
+    step = (transitions[-1] - transitions[0]) / (len(transitions) - 1)
+    if step <= 0:
+        raise MeasureError("inl: the end transitions do not rise")
+    return max(abs(level - (transitions[0] + k * step)) / step
+               for k, level in enumerate(transitions))

@@ -1,4 +1,4 @@
-// Self-checking testbench of mr_ctrl around a behavioural single-slope ADC
+// Self-checking testbench of mr_ctrl around the real-number model mr_model
 
 `timescale 1ns / 1ps
 
@@ -7,6 +7,7 @@ module mr_ctrl_tb;
     localparam int T_WAKE    = 50;
     localparam int N_MAX     = 300;
     localparam int CAL_LIMIT = 4000;   // 80 us at 50 MHz
+    localparam real T_CLK    = 20e-9;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -42,6 +43,11 @@ module mr_ctrl_tb;
         .busy(busy), .cal_done(cal_done), .cal_fail(cal_fail), .trim(trim), .offset(offset)
     );
 
+    mr_model model (
+        .clk(clk), .a_en(a_en), .wr(wr), .rd(rd), .pre(pre), .ramp_go(ramp_go),
+        .trim_dac(trim_dac), .cmp(cmp)
+    );
+
     always #10 clk = ~clk;
 
     logic [69:0] outputs;
@@ -52,7 +58,6 @@ module mr_ctrl_tb;
     int errors = 0;
     int failures = 0;
     int passes = 0;
-    int unknown_outputs = 0;
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -72,53 +77,100 @@ module mr_ctrl_tb;
         errors = 0;
     endtask
 
-    // behavioural ADC
-    // The ramp crosses cell k after lo_count + span * level[k] / 256 cycles, and the
-    // span falls as the trim rises, like the ramp current of mr_ramp.
-    int lo_count = 12;
-    int span_k = 102400;
-    int span_g = 256;
-    int stuck = 0;          // 1 stuck high, 2 stuck low
-    int lo_shift = 0;       // ref_lo drift from a given ramp of a calibration on
-    int lo_shift_from = 0;
-    int cal_ramp0 = 0;
+    // analog path
+    // Each case shapes the model's ramp so that its calibration result is known, and
+    // drives the cells through model.vin.
     int level [12];
     int want [12];
-    int ramp_cycles = 0;
     int ramps = 0;
+    int cal_ramp0 = 0;
+    int lo_shift = 0;       // ref_lo moved by this many counts from a given ramp of a calibration on
+    int lo_shift_from = 0;
+    logic [7:0] scale_trim;
+    int scale_offset;
 
-    function automatic int span_of(input int t);
-        return span_k / (span_g + t);
+    // level that the latch compares with the ramp while a held level is read
+    function automatic real read_level(input real held);
+        return model.buffer_out(model.bus_a0 + model.bus_a1 * (held - model.CENTRE)) + model.comp_offset;
     endfunction
 
-    function automatic int raw_of(input int index, input int t);
-        int r;
-        r = lo_count + span_of(t) * level[index] / 256;
-        if (index == 10 && lo_shift != 0 && ramps - cal_ramp0 > lo_shift_from) r += lo_shift;
-        return r < 0 ? 0 : r;
+    function automatic real held_for(input real target);
+        real low, high, middle;
+        low  = -1.0;
+        high = 2.0;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (read_level(middle) < target) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
     endfunction
 
+    function automatic real input_for(input int k, input real target);
+        real low, high, middle;
+        low  = -1.0;
+        high = 2.0;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (read_level(model.held_level(k, middle)) < target) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // ramp step in one clock period, and the ramp level that the latch sees a given
+    // number of periods after the release
+    function automatic real ramp_step(input logic [7:0] t);
+        return model.ramp_slope[t] * T_CLK;
+    endfunction
+
+    function automatic real level_of_count(input logic [7:0] t, input real count);
+        return model.ramp_start + (count - model.comp_delay / T_CLK) * ramp_step(t);
+    endfunction
+
+    function automatic int span_of(input int k, input int g, input int t);
+        return g + t > 0 ? k / (g + t) : 1000;
+    endfunction
+
+    // The references lie floor(k / (g + trim)) counts apart at every trim, and ref_lo
+    // converts to lo counts at the last trim whose span reaches 256, where the search
+    // stops. Both reference crossings then fall half a period from a clock edge there.
+    // Droop, read drift, read kick and the ramp's lag and bend are cleared, and the bus
+    // precharge matches ref_lo, so that every read of a reference converts alike.
     task automatic set_model(input int k, input int g, input int lo);
-        span_k   = k;
-        span_g   = g;
-        lo_count = lo;
-        stuck    = 0;
+        real held_lo, low, high;
+        int stop;
+        release model.cmp;
         lo_shift = 0;
+        for (int c = 0; c < 12; c++) model.droop[c] = 0.0;
+        model.read_drift = 0.0;
+        model.read_kick  = 0.0;
+        model.ramp_lag   = 0.0;
+        model.ramp_bend  = 0.0;
+        held_lo = model.held_level(10, model.vin[10]);
+        model.bus_a0 = held_lo - model.bus_a1 * (held_lo - model.CENTRE);
+
+        low  = read_level(held_lo);
+        high = read_level(model.held_level(11, model.vin[11]));
+        stop = 0;
+        for (int t = 0; t < 256; t++) begin
+            model.ramp_slope[t] = (high - low) / (span_of(k, g, t) * T_CLK);
+            if (span_of(k, g, t) >= 256) stop = t;
+        end
+        model.ramp_start = low - (lo - 0.5 - model.comp_delay / T_CLK) * ramp_step(8'(stop));
+        model.wake_start = model.ramp_start;
+        model.wake_ratio = 1.0;
+        scale_trim   = 8'(stop);
+        scale_offset = lo;
     endtask
 
-    // latch output changes a few ns after the falling edge and holds for a cycle
-    always @(negedge clk) begin : adc
-        int index;
-        index = -1;
-        for (int k = 0; k < 12; k++)
-            if (rd[k] === 1'b1) index = k;
-        if (stuck == 1) cmp <= #2 1'b1;
-        else if (stuck == 2 || ramp_go !== 1'b1 || index < 0) cmp <= #2 1'b0;
-        else cmp <= #2 (ramp_cycles >= raw_of(index, trim_dac));
-        ramp_cycles = ramp_go === 1'b1 ? ramp_cycles + 1 : 0;
+    // ref_lo moved at each of its reads after a given ramp of a calibration
+    always @(posedge ramp_go) begin
+        ramps++;
+        if (lo_shift != 0 && ramps - cal_ramp0 > lo_shift_from && rd[10])
+            model.held[10] = held_for(read_level(model.held_level(10, model.vin[10]))
+                                      + lo_shift * ramp_step(trim_dac));
     end
-
-    always @(posedge ramp_go) ramps++;
 
     // strobed codes
     int          valid_count = 0;
@@ -144,10 +196,7 @@ module mr_ctrl_tb;
 
     always @(negedge clk) begin : protocol
         if (monitor_on && rst_n === 1'b1) begin
-            if ($isunknown(outputs)) begin
-                unknown_outputs++;
-                check(0, "unknown output");
-            end
+            check(!$isunknown(outputs), "unknown output");
             check(a_en === !pd, "a_en is not the inverse of pd");
             if (ramp_go) check($onehot(rd) && !pre && !wr, "count without exactly one read switch");
             check(pre == (rd == 0), "bus neither precharged nor read, or both");
@@ -215,7 +264,7 @@ module mr_ctrl_tb;
     endtask
 
     task automatic expect_codes(input int t, input int o, input bit done, input bit fail);
-        check(trim == t, $sformatf("trim %02h, expected %02h", trim, t));
+        check(trim == t, $sformatf("trim %02h, expected %02h", trim, 8'(t)));
         check(offset == o, $sformatf("offset %0d, expected %0d", offset, o));
         check(cal_done == done, $sformatf("cal_done %b, expected %b", cal_done, done));
         check(cal_fail == fail, $sformatf("cal_fail %b, expected %b", cal_fail, fail));
@@ -263,10 +312,13 @@ module mr_ctrl_tb;
         expect_capture(mask);
     endtask
 
-    // rail inputs in LSB, and the codes that they must give with the span at 256
+    // rail inputs in LSB, each half a count inside its code at the trim and offset
+    // where the calibration of the model stops, and the codes that they must give
     task automatic set_levels(input int l0, l1, l2, l3, l4, l5, l6, l7, l8, l9);
         level[0] = l0; level[1] = l1; level[2] = l2; level[3] = l3; level[4] = l4;
         level[5] = l5; level[6] = l6; level[7] = l7; level[8] = l8; level[9] = l9;
+        for (int k = 0; k < 10; k++)
+            model.vin[k] = input_for(k, level_of_count(scale_trim, scale_offset + level[k] - 0.5));
     endtask
 
     task automatic set_want(input int w0, w1, w2, w3, w4, w5, w6, w7, w8, w9);
@@ -311,9 +363,11 @@ module mr_ctrl_tb;
     endtask
 
     int cycles;
+    string parameters;
 
     initial begin
         $timeformat(-9, 0, " ns", 12);
+        if (!$value$plusargs("parameters=%s", parameters)) parameters = "tests/cases/model_logic.txt";
         rst_n     = 1'b0;
         pd        = 1'b0;
         capture   = 1'b0;
@@ -322,14 +376,17 @@ module mr_ctrl_tb;
         chan_en   = 12'h000;
         trim_in   = 8'h00;
         offset_in = 8'h00;
-        cmp       = 1'b0;
-        for (int k = 0; k < 10; k++) level[k] = 20 * k;
-        level[10] = 0;
-        level[11] = 256;
+
+        // The model clears its tables at time 0, so they are loaded after it.
+        #1;
+        model.load(parameters);
+        model.vin[0]  = 0.8;
+        model.vin[1]  = 0.5;
+        model.vin[10] = 0.2;
+        model.vin[11] = 0.8;
 
         // reset values, then known outputs on every cycle
-        #3;
-        if ($isunknown(outputs)) unknown_outputs++;
+        #2;
         check(!$isunknown(outputs), "unknown output in reset");
         check(!busy && wr && rd == 0 && pre && !ramp_go && a_en, "analog controls in reset");
         check(trim == 8'h80 && offset == 0 && trim_dac == 8'h80 && !cal_done && !cal_fail, "codes in reset");
@@ -345,7 +402,6 @@ module mr_ctrl_tb;
         tick(300);
         rst_n = 1'b0;
         #1;
-        if ($isunknown(outputs)) unknown_outputs++;
         check(!$isunknown(outputs), "unknown output in reset during calibration");
         check(!busy && wr && rd == 0 && pre && !ramp_go && trim_dac == 8'h80, "still running in reset");
         check(trim == 8'h80 && offset == 0 && !cal_done && !cal_fail, "codes not reset");
@@ -353,6 +409,19 @@ module mr_ctrl_tb;
         rst_n = 1'b1;
         tick(10);
         finish_case("reset_outputs_known");
+
+        // Calibration and capture with the parameters as read, 0.8 V and 0.5 V on
+        // cells 0 and 1. The references lie 256 counts apart at trim 6f and 255 at
+        // 70, with ref_lo crossing 12.2 counts after the release.
+        run_cal(cycles);
+        expect_codes(8'h6f, 13, 1'b1, 1'b0);
+        check(cycles <= CAL_LIMIT, $sformatf("calibration took %0d cycles", cycles));
+        want[0]  = 256;
+        want[1]  = 128;
+        want[10] = 0;
+        want[11] = 256;
+        capture_and_check(12'hc03);
+        finish_case("model_parameters");
 
         // normal calibrations: exact span, then a final step up
         set_model(102400, 256, 12);
@@ -450,9 +519,9 @@ module mr_ctrl_tb;
         finish_case("recal_7f_to_fe");
 
         // implausible results keep the old codes
-        stuck = 1;
+        force model.cmp = 1'b1;
         cal_must_fail("cmp_stuck_high");
-        stuck = 2;
+        force model.cmp = 1'b0;
         cal_must_fail("cmp_stuck_low");
         set_model(130816, 256, 12);
         cal_must_fail("cal_fail_trim_255");
@@ -464,6 +533,21 @@ module mr_ctrl_tb;
         cal_must_fail("cal_fail_offset_low");
         set_model(102400, 256, 33);
         cal_must_fail("cal_fail_offset_high");
+
+        // The comparator stays low through the last search step's ref_hi only. That
+        // step keeps its bit as a long span and the final span lands in the window,
+        // so only the over-range flag stops the commit.
+        set_model(102400, 256, 12);
+        load_codes(8'h5a, 8'd9);
+        pulse_cal();
+        wait (ramps - cal_ramp0 == 16);
+        force model.cmp = 1'b0;
+        @(negedge ramp_go);
+        release model.cmp;
+        wait_idle(6000, cycles);
+        expect_codes(8'h5a, 9, 1'b0, 1'b1);
+        set_model(102400, 256, 12);
+        finish_case("cal_fail_over_last_step");
 
         // back-to-back captures
         set_model(102400, 256, 12);
@@ -518,7 +602,6 @@ module mr_ctrl_tb;
         expect_codes(8'h90, 12, 1'b1, 1'b0);
         finish_case("pd_during_capture");
 
-        $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passes, failures);
         $display("failures = %0d", failures);
         $finish;
@@ -527,8 +610,7 @@ module mr_ctrl_tb;
     // watchdog
     initial begin
         #20ms;
-        $display("FAIL watchdog");
-        $finish;
+        $fatal(1, "watchdog: the bench did not finish in 20 ms");
     end
 
 endmodule

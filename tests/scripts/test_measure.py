@@ -34,6 +34,15 @@ class Fit(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.cubic_fit([0.5] * 6, [0.5] * 6)
 
+    def test_lengths_differ(self):
+        with self.assertRaises(MeasureError):
+            measure.polyfit([1.0, 2.0, 3.0], [1.0, 3.0], 1)
+
+    def test_not_finite(self):
+        for bad in [float("nan"), float("inf")]:
+            with self.subTest(bad=bad), self.assertRaises(MeasureError):
+                measure.polyfit([1.0, 2.0, 3.0], [1.0, bad, 5.0], 1)
+
 
 class Nonlinearity(unittest.TestCase):
     # |0.01 S^2 - 0.02 S^3| peaks at S = -0.3 V: 1.44 mV over 0.8 x 0.6 V is 0.3 %
@@ -163,6 +172,182 @@ class Codes(unittest.TestCase):
     def test_worst_of_nothing(self):
         with self.assertRaises(MeasureError):
             measure.worst([], "e")
+
+
+class Crossing(unittest.TestCase):
+    # a triangle sampled every 1 s: level 3 is crossed rising at 1.5 and 5.5 s,
+    # falling at 2.5 s
+    TIME = [0, 1, 2, 3, 4, 5, 6]
+    VALUES = [0, 2, 4, 2, 0, 2, 4]
+
+    def test_first_rising(self):
+        self.assertAlmostEqual(measure.crossing_time(self.TIME, self.VALUES, 3), 1.5)
+
+    def test_falling(self):
+        self.assertAlmostEqual(
+            measure.crossing_time(self.TIME, self.VALUES, 3, rising=False), 2.5)
+
+    def test_after(self):
+        self.assertAlmostEqual(measure.crossing_time(self.TIME, self.VALUES, 3, after=2), 5.5)
+
+    def test_last(self):
+        self.assertAlmostEqual(measure.crossing_time(self.TIME, self.VALUES, 3, last=True), 5.5)
+
+    def test_uneven_steps(self):
+        self.assertAlmostEqual(measure.crossing_time([0, 1, 5], [0, 1, 3], 2), 3.0)
+
+    def test_none(self):
+        with self.assertRaises(MeasureError):
+            measure.crossing_time(self.TIME, self.VALUES, 5)
+        with self.assertRaises(MeasureError):
+            measure.crossing_time(self.TIME, self.VALUES, 3, rising=False, after=3)
+
+    def test_garbled(self):
+        for time, values in [([0, 1, 2], [0, 4]),
+                             ([0, 1, 2], [0, float("nan"), 4]),
+                             ([0, 2, 1], [0, 2, 4]),
+                             ([0], [4])]:
+            with self.subTest(time=time, values=values), self.assertRaises(MeasureError):
+                measure.crossing_time(time, values, 3)
+
+
+class ValueAt(unittest.TestCase):
+    def test_interpolated(self):
+        self.assertAlmostEqual(measure.value_at([0, 1, 3], [0, 2, 3], 2), 2.5)
+
+    def test_outside(self):
+        with self.assertRaises(MeasureError):
+            measure.value_at([0, 1, 3], [0, 2, 3], 3.5)
+
+
+class Average(unittest.TestCase):
+    def test_time_weighted(self):
+        # a plain mean of the three points would read 4
+        self.assertAlmostEqual(measure.average([0, 1, 10], [1, 1, 10], 0, 10), 5.05)
+
+    def test_interpolated_ends(self):
+        self.assertAlmostEqual(measure.average([0, 1, 2, 3], [0, 2, 2, 0], 0.5, 2.5), 1.75)
+
+    def test_bad_window(self):
+        for t_from, t_to in [(2, 1), (1, 1), (-1, 2), (1, 4)]:
+            with self.subTest(t_from=t_from, t_to=t_to), self.assertRaises(MeasureError):
+                measure.average([0, 1, 2, 3], [0, 2, 2, 0], t_from, t_to)
+
+
+class Settling(unittest.TestCase):
+    # off until the start at 1 s, then 1.2, 0.9, 1.03 and 1.0 from 5 s on;
+    # the last point outside 0.95..1.05 is 0.9 at 3 s, and the band's edge is
+    # crossed 0.05 / 0.13 of the way to the next point
+    TIME = [0, 0.5, 1, 2, 3, 4, 5, 6, 7, 8]
+    RISE = [0, 0, 0, 1.2, 0.9, 1.03, 1, 1, 1, 1]
+
+    def settle(self, values, tolerance=0.05, start=1):
+        return measure.settle_time(self.TIME, values, start, 6, 8, tolerance)
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(self.settle(self.RISE), 2 + 0.05 / 0.13)
+
+    def test_from_above(self):
+        values = [2 - v for v in self.RISE]
+        self.assertAlmostEqual(self.settle(values), 2 + 0.05 / 0.13)
+
+    def test_negative_final(self):
+        values = [-v for v in self.RISE]
+        self.assertAlmostEqual(self.settle(values), 2 + 0.05 / 0.13)
+
+    def test_wide_band(self):
+        self.assertAlmostEqual(self.settle(self.RISE, tolerance=0.25), 0.75 / 1.2)
+
+    def test_in_band_from_start(self):
+        values = [0, 0, 1, 1.02, 0.99, 1, 1, 1, 1, 1]
+        self.assertEqual(self.settle(values), 0.0)
+
+    def test_still_ringing(self):
+        values = [0, 0, 0, 1.2, 0.9, 1.1, 0.9, 1.1, 0.9, 1.1]
+        with self.assertRaises(MeasureError):
+            self.settle(values)
+
+    def test_zero_final(self):
+        with self.assertRaises(MeasureError):
+            self.settle([0] * 10)
+
+    def test_start_in_final_window(self):
+        with self.assertRaises(MeasureError):
+            self.settle(self.RISE, start=6.5)
+
+
+class Slope(unittest.TestCase):
+    def test_share(self):
+        share = measure.slope_share(1e-6, 4e-6, 0.3, 0.6, 97.3e3)
+        self.assertAlmostEqual(share, 1e5 / 97.3e3, places=12)
+
+    def test_times_swapped(self):
+        with self.assertRaises(MeasureError):
+            measure.slope_share(4e-6, 1e-6, 0.3, 0.6, 97.3e3)
+
+    def test_no_nominal(self):
+        with self.assertRaises(MeasureError):
+            measure.slope_share(1e-6, 4e-6, 0.3, 0.6, 0)
+
+
+class RampWake(unittest.TestCase):
+    # the first ramp takes 3.5 us from 0.25 to 0.6 V, the settled one 3.535 us
+    def test_first_steeper(self):
+        error = measure.ramp_wake_error_pct(10e-6, 13.5e-6, 50e-6, 53.535e-6)
+        self.assertAlmostEqual(error, 1.0, places=9)
+
+    def test_first_slower(self):
+        error = measure.ramp_wake_error_pct(50e-6, 53.535e-6, 10e-6, 13.5e-6)
+        self.assertAlmostEqual(error, (3.5 / 3.535 - 1) * 100, places=9)
+
+    def test_levels_swapped(self):
+        with self.assertRaises(MeasureError):
+            measure.ramp_wake_error_pct(13.5e-6, 10e-6, 50e-6, 53.535e-6)
+        with self.assertRaises(MeasureError):
+            measure.ramp_wake_error_pct(10e-6, 13.5e-6, 53.535e-6, 50e-6)
+
+
+class Wrdata(unittest.TestCase):
+    # as ngspice 45 writes it, with trailing blanks
+    TEXT = (" time            v(out)          i(v1)           \n"
+            " 0.00000000e+00  0.00000000e+00  0.00000000e+00  \n"
+            " 5.00000000e-13  2.49875062e-07 -4.99750125e-07  \n"
+            " 1.00000000e-12  7.49500312e-07 -9.99250500e-07  \n")
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = os.path.join(self.folder.name, "wave.txt")
+
+    def test_columns(self):
+        write(self.folder.name, "wave.txt", self.TEXT)
+        columns = measure.read_wrdata(self.path, ["time", "i(v1)"])
+        self.assertEqual(sorted(columns), ["i(v1)", "time"])
+        self.assertEqual(list(columns["time"]), [0.0, 5e-13, 1e-12])
+        self.assertEqual(list(columns["i(v1)"]), [0.0, -4.99750125e-07, -9.99250500e-07])
+
+    def test_missing_file(self):
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(self.path, ["time"])
+
+    def test_bad_files(self):
+        header = " time v(out) i(v1)\n"
+        for text in ["",
+                     header,
+                     header + "0 1 2\n1 2\n",
+                     header + "0 1 2\n1 2 3 4\n",
+                     header + "0 1 2\n1 x 3\n",
+                     header + "0 1 2\n1 nan 3\n",
+                     " 0 1 2\n 1 2 3\n"]:
+            write(self.folder.name, "wave.txt", text)
+            with self.subTest(text=text), self.assertRaises(MeasureError):
+                measure.read_wrdata(self.path, ["time", "v(out)"])
+
+    def test_complex_columns(self):
+        # an AC vector comes as two columns of one name
+        write(self.folder.name, "wave.txt", " frequency out out\n 1 1 0\n 10 1 -1e-9\n")
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(self.path, ["frequency", "out"])
 
 
 class Files(unittest.TestCase):

@@ -1,4 +1,4 @@
-modramp capture: self-calibration, power-down with trim held, wake and capture
+modramp capture after the controller's own calibration on the transistors
 
 * KLU and device bypass cut the CPU time of this run by about a third. Over
 * the first 8 us at tt the raw counts matched a run without them.

@@ -1,0 +1,646 @@
+modramp datasheet
+=================
+
+modramp digitises ten analog rails of a power-management chip on SKY130. On a
+capture request it samples all ten rails at one instant into voltage-mode
+memory cells, then converts the enabled cells one at a time with an 8-bit
+single-slope ADC running from the 50 MHz clock. Two more cells hold the 0.2 V
+and 0.8 V references, and the macro calibrates its own ramp against them, so
+gain and offset of the cells, the bus and the buffer are taken out together.
+The input range is 0.2 to 0.8 V, one LSB is 0.6 V / 256 = 2.34 mV, and 0.2,
+0.5 and 0.8 V read 0, 128 and 256. Between captures the analog blocks are
+powered down while the controller keeps its trim and offset codes. README.md
+describes the circuit.
+
+Operation
+---------
+
+Every request (``cal``, ``capture``, ``cal_load``) is a pulse of one clock
+cycle, sampled on the rising edge of ``clk``. ``busy`` is high from the cycle
+after ``cal`` or ``capture`` until the sequence ends, and a new request is
+ignored until then.
+
+Power-down
+   While ``pd`` is high every analog block is off, and the cells track their
+   inputs so that a wake starts from settled cells. The committed trim and
+   offset codes stay in the controller. ``pd`` has priority over everything
+   else: a capture or calibration in progress is dropped, and no new one
+   starts. ``rst_n`` clears the controller to trim 0x80 and offset 0, which
+   are not calibrated values.
+
+Calibration
+   With ``pd`` low, a ``cal`` pulse starts a calibration. It searches the ramp
+   trim bit by bit (bit 7 first) until the two reference cells lie 256 counts
+   apart, then takes the offset as the rounded mean of four ref_lo
+   conversions and makes a last span check. If the result is plausible, trim
+   and offset are committed together and ``cal_done`` rises. Otherwise
+   ``cal_fail`` rises and the previous codes stay in force. ``cal_done`` falls
+   when a calibration starts.
+
+Stored codes
+   Codes from an earlier calibration (kept by the host, for example) can be
+   loaded instead. Put them on ``trim_in`` and ``offset_in`` and pulse
+   ``cal_load``. This works in power-down too, which is the usual way: load
+   the codes while ``pd`` is high, then release ``pd`` and capture. ``cal_done``
+   rises and ``cal_fail`` falls. ``cal_load`` is ignored while busy.
+
+Capture
+   Release ``pd``, then pulse ``capture`` with the cells to convert set in
+   ``chan_en`` (bit k for in[k], bit 10 for ref_lo, bit 11 for ref_hi). The
+   cells track for 50 cycles, which also covers the bias start-up after a
+   wake, and then all twelve are sampled together. The enabled cells are then
+   read and converted in order of their index. Raise ``pd`` again once
+   ``busy`` has fallen.
+
+Codes
+   Each conversion ends with ``code`` and ``code_chan`` valid for the one
+   cycle in which ``code_valid`` is high. The code is the ramp's count less
+   the offset, clamped at 0, so an ideal input V reads (V - 0.2 V) / LSB
+   rounded. Codes 0 to 255 are the 8-bit range and 256 is full scale. A
+   conversion that reaches 300 counts without a decision gives 511
+   (over-range).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Dir
+     - Description
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vccd, vssd
+     - supply
+     - controller and interface drivers, 1.62 to 1.98 V
+   * - in[9:0]
+     - in
+     - rails to be converted, 0.2 to 0.8 V
+   * - vref_lo, vref_hi
+     - in
+     - 0.2 V and 0.8 V references, sampled into cells 10 and 11
+   * - clk
+     - in
+     - 50 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset of the controller, active low
+   * - pd
+     - in
+     - power-down, has priority over capture and calibration
+   * - capture
+     - in
+     - starts a capture, with pd low
+   * - cal
+     - in
+     - starts a calibration, with pd low
+   * - chan_en[11:0]
+     - in
+     - cells converted in a capture
+   * - cal_load, trim_in[7:0], offset_in[7:0]
+     - in
+     - loads stored calibration codes, also in power-down, ignored while busy
+   * - code[8:0], code_chan[3:0], code_valid
+     - out
+     - result, its cell and a one-cycle strobe
+   * - busy, cal_done, cal_fail
+     - out
+     - status
+   * - trim[7:0], offset[7:0]
+     - out
+     - committed calibration codes
+
+Inside the macro, mr_ctrl drives the analog part (mr_top) through a_en, wr,
+rd[11:0], pre, the ramp release and the eight trim bits, and reads the
+comparator output cmp. Each of these passes through a kit standard cell on
+vccd, and the latch clock goes through an AND gate with a_en, so that it stops
+in power-down.
+
+Timing
+------
+
+All times are at 50 MHz (20 ns a cycle).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - wake
+     - 50 (1.0 us)
+     - every cell tracks its input, the bias starts after pd release
+   * - sample
+     - 1
+     - wr falls on all twelve cells together
+   * - precharge
+     - 5
+     - the bus is held at vref_lo
+   * - read
+     - 15 (300 ns)
+     - the cell's read gate closes and the buffer settles
+   * - count
+     - offset + code + 1, at most 300
+     - the ramp runs until the comparator trips
+   * - track in calibration
+     - 25 (500 ns)
+     - between search steps, so that ref_hi recovers from its read
+
+The first code arrives 50 + 1 + 5 + 15 + (offset + code + 1) cycles after the
+capture request, plus one cycle for the request itself. For a full-scale input
+on the first cell and an offset of 12 that is about 6.8 us, and the largest
+offset that calibration accepts (32) gives 7.2 us, inside the 8 us limit. Each
+further cell adds 1 + 5 + 15 + (offset + code + 1) cycles, so a capture of all
+ten rails at full scale takes about 59 us.
+
+A calibration takes eight search steps of about 350 cycles each and the offset
+reads, about 66 us at typical against a limit of 80 us (cal bench, below).
+
+Specification
+-------------
+
+Every row of signoff/modramp.limits.toml, signoff/modramp.toml,
+signoff/mr_core.limits.toml and signoff/mr_core.toml is listed below with the
+bench that gives its figure and the circuit that bench simulates:
+
+- model: the real-number model (model/mr_model.sv) around the RTL of mr_ctrl,
+  with its parameters from block runs of mr_top at the same corner,
+- schematic: the blocks as transistors from their xschem netlists,
+- extracted: the drawn mr_core from its C extraction, with the other blocks as
+  schematics.
+
+A dash marks a corner at which the row is not run.
+
+.. note::
+
+   Placeholder table. The cells marked *fill* take the figures of the final
+   CI run (``signoff run`` on each configuration), together with its commit.
+
+.. list-table:: Sign-off figures (placeholder)
+   :header-rows: 1
+   :widths: 28 12 22 10 10 10 8
+
+   * - Row
+     - Limit
+     - Bench, circuit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - wake_err_mid
+     - 1.5 LSB
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - wake_err_ref_lo
+     - 1.5 LSB
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - wake_first_code
+     - 8 us
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - wake_sampled
+     - 10 cells min
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - wake_trim_held
+     - 1 min
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - wake_bias_up
+     - 1 us
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - convert_tt
+     - 1.5 LSB
+     - capture, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - convert_mismatch
+     - 1.5 LSB
+     - capture, extracted
+     - seeds below
+     - \-
+     - \-
+     - *fill*
+   * - full_scale
+     - 1.5 LSB
+     - capture, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - pedestal (reported)
+     - none
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - reported
+   * - active_current
+     - 600 uA
+     - capture, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - model_agreement
+     - 1 LSB
+     - capture, model and extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - model_raw_counts
+     - 1 count
+     - capture, model and extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - same_draw
+     - 100 uV
+     - capture, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - rails_err
+     - 1.5 LSB
+     - capture_rails, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - step_err_mid
+     - 1.5 LSB
+     - capture_step, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - step_err_ref_lo
+     - 1.5 LSB
+     - capture_step, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - step_err_full
+     - 1.5 LSB
+     - capture_step, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - array_pattern
+     - 12 cells min
+     - linearity, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - cell_linearity
+     - 0.195 %FS
+     - linearity, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - cell_linearity (mr_core)
+     - 0.195 %FS
+     - linearity, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - storage_match (mr_core)
+     - 1 fF
+     - storage, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - storage_coupling (mr_core)
+     - 0.5 fF
+     - storage, extracted
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - hold_droop
+     - 1 LSB
+     - hold, extracted
+     - \-
+     - \-
+     - *fill*
+     - *fill*
+   * - buffer_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - ramp_loop_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - buffer_bend
+     - 0.15 mV
+     - buffer, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - bias_startup
+     - 2 us
+     - startup, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - ramp_supply_vdda
+     - 0.117 %
+     - ramp, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - ramp_supply_vccd
+     - 0.117 %
+     - ramp, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - full_scale_supply_vdda
+     - 0.3 count
+     - ramp, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - full_scale_supply_vccd
+     - 0.3 count
+     - ramp, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - comp_supply_vdda
+     - 0.05 LSB
+     - comp, schematic
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - cal_time
+     - 80 us
+     - cal, model
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - cal_inl
+     - 1 LSB
+     - cal, model
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - trim_monotonic
+     - 0 codes
+     - cal block runs, schematic of mr_ramp
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+   * - logic_bench
+     - 0 failures
+     - logic, RTL and model
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - logic_reset
+     - 0 outputs
+     - logic, RTL in Icarus
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - flow_slack_slow
+     - 0 ns min
+     - flow, routed mr_ctrl
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - flow_slack_fast
+     - 0 ns min
+     - flow, routed mr_ctrl
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - flow_violations
+     - 0
+     - flow, routed mr_ctrl
+     - *fill*
+     - \-
+     - \-
+     - *fill*
+   * - powerdown_current (stretch)
+     - 1 uA
+     - powerdown, extracted
+     - \-
+     - \-
+     - *fill*
+     - *fill*
+   * - input_noise (stretch, .noise estimate)
+     - 0.25 LSB
+     - noise, extracted
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+
+Rows marked (mr_core) come from signoff/mr_core.toml, which judges the drawn
+core on its own. The flow rows are timed at the flow's own slow and fast
+library corners, and the logic rows do not depend on an analog corner, so they
+stand in the tt column.
+
+.. list-table:: convert_mismatch at tt, five seeds (placeholder)
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Worst of 0.2, 0.5 and 0.8 V (LSB)
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+     - *fill*
+
+Figures of the plot runs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plots below were drawn from single bench runs (``signoff sim
+signoff/modramp.toml BENCH --corner C``) on the tree that followed commit
+1cad235, with mr_core extracted in signoff/modramp.toml. Their figures are
+these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 12 12 12
+
+   * - Row
+     - Limit
+     - Bench, circuit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cal_time
+     - 80 us
+     - cal, model
+     - 65.79
+     - 66.41
+     - 62.59
+   * - cal_inl
+     - 1 LSB
+     - cal, model
+     - 0.153
+     - 0.250
+     - 1.057 (missed)
+   * - trim_monotonic
+     - 0 codes
+     - cal block runs, schematic of mr_ramp
+     - 0
+     - 0
+     - 0
+   * - array_pattern
+     - 12 cells min
+     - linearity, extracted
+     - 12
+     - 12
+     - 12
+   * - cell_linearity
+     - 0.195 %FS
+     - linearity, extracted
+     - 0.020
+     - 0.017
+     - 0.065
+   * - buffer_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - 71.6
+     - 72.0
+     - 70.3
+   * - ramp_loop_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - 97.3
+     - 94.7
+     - 99.0
+
+Calibration in those runs committed trim 91, 177 and 17 with offset 12, 13
+and 12 at tt, ss_cold and ff_hot.
+
+Plots
+-----
+
+The plots are drawn by doc/plots.py from the run folders that ``signoff run``
+leaves under build/signoff/modramp/spec/, or from folders given on its command
+line (``/usr/bin/python3 doc/plots.py FOLDER...``, each holding BENCH/CORNER
+run folders). The ones committed here come from the plot runs above.
+
+.. figure:: code_error.png
+
+   Code error after calibration against the input, on the model (cal bench).
+   The model converts in[1] at four steps per LSB from 0.195 to 0.805 V, and
+   each dot is one conversion less its ideal (V - 0.2 V) / LSB. The line is
+   the mean over one LSB, which takes out the quantisation and leaves the
+   analog error. That mean lies within -0.125 to 0.625 LSB at tt, -0.625 to
+   -0.125 LSB at ss_cold and -0.125 to 1.125 LSB at ff_hot, where the worst
+   single conversion is 1.5 LSB off.
+
+.. figure:: nonlinearity.png
+
+   NL of cell and buffer against the applied input, on the extracted core
+   (linearity bench). The line is NL(S) = (a2 S^2 + a3 S^3) / (a1 x 0.6 V)
+   from the cubic fit of read against applied level over the twelve cells,
+   with S = V - 0.5 V, and the circles are each cell's distance from the fit's
+   straight part. The read gain a1 was 0.777, 0.783 and 0.770 at tt, ss_cold
+   and ff_hot.
+
+.. figure:: ramp_slope.png
+
+   Ramp slope against trim code, as a share of the nominal 97.3 V/ms, from
+   the model parameters that the cal bench's block runs give (mr_ramp as a
+   schematic). At trim 0x80 the slope is 1.06, 0.84 and 1.37 of nominal at
+   tt, ss_cold and ff_hot. Adjacent codes differ by 0.7 to 2.1 times the mean
+   step, and the largest step is the carry into bit 7 (0x7F to 0x80) at every
+   corner.
+
+.. figure:: buffer_loop.png
+
+   Loop gain and phase of mr_buf in unity feedback, loaded by mr_comp, the
+   vbuf capacitor and estimated wiring, at bus levels of 0.2, 0.45 and 0.70 V
+   (stability bench, schematic). The figures at the unity-gain frequency are
+   in the table below.
+
+.. list-table:: mr_buf loop, stability bench, schematic (plot runs)
+   :header-rows: 1
+
+   * - Level
+     - Corner
+     - DC gain (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+   * - 0.20 V
+     - tt / ss_cold / ff_hot
+     - 46.9 / 51.0 / 39.8
+     - 11.2 / 9.4 / 13.4
+     - 73.2 / 72.4 / 75.1
+   * - 0.45 V
+     - tt / ss_cold / ff_hot
+     - 59.4 / 59.0 / 59.8
+     - 11.9 / 9.5 / 15.5
+     - 71.6 / 72.2 / 70.3
+   * - 0.70 V
+     - tt / ss_cold / ff_hot
+     - 61.0 / 60.3 / 61.8
+     - 11.8 / 9.4 / 15.5
+     - 72.0 / 72.8 / 70.5

@@ -1,0 +1,64 @@
+"""Cal bench: block runs, the model's calibration, and a sweep of in[1] over the range."""
+
+import os
+import sys
+
+import blocks
+from capture_bench import BenchError, TIMEOUT_S, calibrated_model
+from measure import MeasureError, code_transitions, inl_lsb, read_events
+
+
+def sweep(events):
+    """Input level and code of each conversion of the sweep, in order."""
+    levels, codes = [], []
+    level = None
+    for event in events:
+        if event["kind"] == "input":
+            level = event["nanovolts"] * 1e-9
+        elif event["kind"] == "code":
+            if level is None:
+                raise MeasureError("sweep: a code before the first input level")
+            levels.append(level)
+            codes.append(event["code"])
+            level = None
+    if not codes:
+        raise MeasureError("sweep: no codes")
+    return levels, codes
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("cal: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        parameters, block_figures = blocks.run(folder, TIMEOUT_S)
+        model, events, _ = calibrated_model(folder, "sweep", 0x002, parameters, block_figures)
+        if not model["cal_done"]:
+            raise BenchError("the model's calibration failed (cal_fail)")
+        levels, codes = sweep(events)
+        with open(os.path.join(folder, "sweep.txt"), "w") as handle:
+            handle.write("input_v code\n")
+            handle.writelines(f"{level:.9f} {code}\n" for level, code in zip(levels, codes))
+        transitions = code_transitions(levels, codes, 1, 255)
+        figures = {
+            "cal_us": model["cal_us"],
+            "trim": model["trim"],
+            "offset": model["offset"],
+            "inl_lsb": inl_lsb(transitions),
+            "sweep_points": len(codes),
+            "trim_reversals": block_figures["trim_reversals"],
+            "block_tranpoints": block_figures["block_tranpoints"],
+            "slope_tranpoints": block_figures["slope_tranpoints"],
+            "superposition_err_pct": block_figures.get("superposition_err_pct", 0.0),
+        }
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

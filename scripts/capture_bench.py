@@ -1,0 +1,318 @@
+"""Capture bench: block runs, the model's calibration, then the transistors with those codes.
+
+Usage: capture_bench.py [--rails] [--step]. --rails converts all ten rails, --step
+steps both supplies by 150 mV in power-down, after the codes are loaded."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import blocks
+from measure import (LSB, MeasureError, average, code_error_lsb, crossing_time, read_events,
+                     read_time_points, read_wrdata, ramp_wake_error_pct, settle_time, value_at,
+                     worst)
+from schedule import CAPTURE_NS, RELEASE_NS
+from top_deck import (CAPTURE_INPUTS, CLOCK_NS, CONTROLS, ROOT, DeckError, control_resistors, prologue,
+                      run_ngspice, sources, storage_node, top_instance)
+
+REF_LO, REF_HI = 10, 11
+CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": REF_LO}
+COMPARED = (0, 1, REF_LO, REF_HI)
+STEP_V = 0.15
+TIMEOUT_S = 100 * 60
+
+
+class BenchError(Exception):
+    pass
+
+
+# model
+
+def run_model(folder, mode, chan_en):
+    """The controller and the model in Icarus; returns its printed figures and its events."""
+    vvp = os.path.join(folder, "mr_bench.vvp")
+    sources_sv = [os.path.join(ROOT, name) for name in
+                  ("rtl/mr_ctrl.sv", "model/mr_model.sv", "model/mr_bench.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", vvp] + sources_sv, check=True)
+    with open(os.path.join(folder, "inputs.txt"), "w") as handle:
+        handle.write("".join(f"{level}\n" for level in CAPTURE_INPUTS))
+    events = os.path.join(folder, f"model_{mode}_events.txt")
+    result = subprocess.run(
+        ["vvp", "-n", vvp, "+params=model_parameters.txt", "+inputs=inputs.txt",
+         f"+events={events}", f"+mode={mode}", f"+chan_en={chan_en:03x}"],
+        cwd=folder, capture_output=True, text=True, timeout=600)
+    with open(os.path.join(folder, f"model_{mode}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model run failed, see model_{mode}.log")
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            printed[name.strip()] = float(value)
+    for name in ("cal_us", "cal_done", "trim", "offset"):
+        if name not in printed:
+            raise BenchError(f"model run printed no {name}")
+    return printed, read_events(events)
+
+
+def codes_to_measure(model, events):
+    """Trim codes whose slope the model's calibration leans on: each search step whose
+    span came within 3 counts of 256, the final step's code, and the committed trim
+    with its neighbours."""
+    needed = set()
+    start = next((e["time_ns"] for e in events if e["kind"] in ("release", "input")), None)
+    calibration = [e for e in events if e["kind"] == "raw" and (start is None or e["time_ns"] < start)]
+    for low, high in zip(calibration, calibration[1:]):
+        if low["chan"] == REF_LO and high["chan"] == REF_HI and low["trim"] == high["trim"]:
+            if abs(high["raw"] - low["raw"] - 256) <= 3:
+                needed.add(high["trim"])
+    if calibration:
+        needed.add(calibration[-1]["trim"])
+    trim = int(model["trim"])
+    needed |= {code for code in (trim - 1, trim, trim + 1) if 0 <= code <= 255}
+    return needed
+
+
+def calibrated_model(folder, mode, chan_en, parameters, figures):
+    """The model's calibration, with full ramps measured at every code it leans on."""
+    measured = {}
+    figures["slope_tranpoints"] = 0
+    for _ in range(4):
+        model, events = run_model(folder, mode, chan_en)
+        needed = codes_to_measure(model, events)
+        if needed <= set(measured):
+            return model, events, parameters
+        codes = sorted(needed | set(measured))
+        fresh, points = blocks.measure_slopes(folder, codes, parameters, TIMEOUT_S)
+        measured.update(fresh)
+        figures["slope_tranpoints"] += points
+        parameters, figures["superposition_err_pct"] = blocks.apply_slopes(parameters, measured)
+        blocks.write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
+    raise BenchError("the model's calibration still moves to unmeasured trim codes")
+
+
+# transistors
+
+def bit_sources(name, code, width=8):
+    return "\n".join(f"v_{name}{bit} {name}{bit} 0 {'{vddd}' if code >> bit & 1 else 0}"
+                     for bit in range(width)) + "\n"
+
+
+def capture_deck(folder, trim, offset, chan_en, stop_ns, step):
+    """The macro with its controller in d_cosim, codes loaded in power-down."""
+    vdda, vccd = "{vdd}", "{vddd}"
+    if step:
+        # a step towards mid-range, down from the top and typical supplies, up from the bottom
+        at = f"{(RELEASE_NS - 500):.1f}n"
+        ramp_end = f"{(RELEASE_NS - 400):.1f}n"
+        vdda = (f"pwl(0 {{vdd}} {at} {{vdd}} {ramp_end} "
+                f"{{vdd + (vdd < 1.7 ? {STEP_V} : -{STEP_V})}})")
+        vccd = (f"pwl(0 {{vddd}} {at} {{vddd}} {ramp_end} "
+                f"{{vddd + (vddd < 1.7 ? {STEP_V} : -{STEP_V})}})")
+    enables = " ".join("high" if chan_en >> bit & 1 else "low" for bit in reversed(range(12)))
+    trims = " ".join(f"trim_in{bit}" for bit in reversed(range(8)))
+    offsets = " ".join(f"offset_in{bit}" for bit in reversed(range(8)))
+    digital = " ".join(f"d_{name}" for name in
+                       ["clk", "rst_n", "pd", "capture", "cal", "cal_load", "cmp"]
+                       + [f"chan_en{bit}" for bit in reversed(range(12))]
+                       + [f"trim_in{bit}" for bit in reversed(range(8))]
+                       + [f"offset_in{bit}" for bit in reversed(range(8))])
+    outputs = " ".join(f"d_{name}" for name in
+                       ["a_en", "wr", "pre", "go"] + [f"rd{k}" for k in reversed(range(12))]
+                       + [f"trim_dac{bit}" for bit in reversed(range(8))]
+                       + ["code_valid", "busy", "cal_done", "cal_fail"]
+                       + [f"code_chan{bit}" for bit in reversed(range(4))]
+                       + [f"code{bit}" for bit in reversed(range(9))]
+                       + [f"trim{bit}" for bit in reversed(range(8))]
+                       + [f"offset{bit}" for bit in reversed(range(8))])
+    driven = " ".join(f"d_{name}" for name in CONTROLS)
+    driven_nodes = " ".join(f"{name}_o" for name in CONTROLS)
+    probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "i(vdda)",
+               "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]"]
+              + [f"v({storage_node(k)})" for k in range(10)])
+    saved = " ".join(probes)
+    written = " ".join(probe if not probe.startswith("@") else "ibias" for probe in probes)
+
+    deck = prologue("modramp capture: codes from the model, wake and capture", folder)
+    deck += sources(vdda=vdda, vccd=vccd) + f"""
+* controller inputs
+vhigh high 0 {{vddd}}
+vlow low 0 0
+vrst rst_n 0 pwl(0 0 100n 0 100.1n {{vddd}})
+vpd pd 0 pwl(0 {{vddd}} {RELEASE_NS:.1f}n {{vddd}} {RELEASE_NS + 0.1:.1f}n 0)
+vload cal_load 0 pwl(0 0 210n 0 210.1n {{vddd}} 250n {{vddd}} 250.1n 0)
+vcap capture 0 pwl(0 0 {CAPTURE_NS:.1f}n 0 {CAPTURE_NS + 0.1:.1f}n {{vddd}} {CAPTURE_NS + 40:.1f}n {{vddd}} {CAPTURE_NS + 40.1:.1f}n 0)
+""" + bit_sources("trim_in", trim) + bit_sources("offset_in", offset) + f"""
+* One threshold, so that the bridge never passes an unknown level: Verilog
+* takes a step from 0 through x to 1 as two rising edges.
+aadc [clk rst_n pd capture low cal_load cmp {enables} {trims} {offsets}] [{digital}] adc
+.model adc adc_bridge(in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=50p fall_delay=50p)
+
+actrl [{digital}] [{outputs}] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["mr_ctrl_cosim.vvp"]
+
+adac [{driven}] [{driven_nodes}] dac
+.model dac dac_bridge(out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p)
+""" + control_resistors() + top_instance() + f"""
+.control
+set num_threads=1
+save {saved}
+tran 0.5n {stop_ns:.1f}n 0 5n
+rusage tranpoints traniter trantime
+let ibias = @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata capture.txt {written}
+.endc
+.end
+"""
+    # ngspice lowers the case of sim_args, so the controller is linked into the run folder
+    link = os.path.join(folder, "mr_ctrl_cosim.vvp")
+    if not os.path.exists(link):
+        os.symlink(os.path.join(ROOT, "build", "rtl", "mr_ctrl_cosim.vvp"), link)
+    path = os.path.join(folder, "capture.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path
+
+
+# figures
+
+def first_codes(events, after_ns):
+    codes = {}
+    for event in events:
+        if event["kind"] == "code" and event["time_ns"] > after_ns:
+            codes.setdefault(event["chan"], event)
+    return codes
+
+
+def first_raws(events, after_ns):
+    raws = {}
+    for event in events:
+        if event["kind"] == "raw" and event["time_ns"] > after_ns:
+            raws.setdefault(event["chan"], event)
+    return raws
+
+
+def capture_figures(folder, events, trim, offset, chan_en):
+    data = read_wrdata(os.path.join(folder, "capture.txt"),
+                       ["time", "v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "i(vdda)", "ibias"]
+                       + [f"v({storage_node(k)})" for k in range(10)])
+    time = data["time"]
+    release = RELEASE_NS * 1e-9
+    codes = first_codes(events, RELEASE_NS)
+    expected = [k for k in range(12) if chan_en >> k & 1]
+    missing = [k for k in expected if k not in codes]
+    if missing:
+        raise MeasureError(f"no code of cell {missing} after the release")
+
+    figures = {}
+    for name, cell in CHECKED.items():
+        figures[name] = code_error_lsb(codes[cell]["code"], CAPTURE_INPUTS[cell])
+    figures["err_max_lsb"] = worst((figures[name] for name in CHECKED), "errors")
+    figures["err_rails_lsb"] = worst((code_error_lsb(codes[k]["code"], CAPTURE_INPUTS[k])
+                                      for k in expected if k < 10), "rail errors")
+    figures["first_code_us"] = min(e["time_ns"] for e in codes.values()) / 1e3 - RELEASE_NS / 1e3
+
+    # every rail holds its own input just after the sample
+    samples = [e["time_ns"] for e in events if e["kind"] == "wr_fall" and e["time_ns"] > RELEASE_NS]
+    if not samples:
+        raise MeasureError("no sample after the release")
+    t_held = samples[0] * 1e-9 + 100e-9
+    held = [value_at(time, data[f"v({storage_node(k)})"], t_held) for k in range(10)]
+    figures["cells_sampled"] = sum(1 for k in range(10)
+                                   if abs(held[k] - CAPTURE_INPUTS[k]) <= 6 * LSB)
+    figures["trim_held"] = int(all(e["trim"] == trim and e["offset"] == offset
+                                   for e in codes.values()))
+    figures["pedestal_mv"] = (held[1] - CAPTURE_INPUTS[1]) * 1e3
+
+    # bias within 5% of its final value
+    figures["bias_up_us"] = settle_time(time, data["ibias"], release, release + 3e-6,
+                                        release + 4e-6, 0.05) * 1e6
+
+    # analog supply current while converting
+    figures["iavdd_ua"] = -average(time, data["i(vdda)"], release + 1.5e-6, release + 12e-6) * 1e6
+
+    # the first ramp after the wake against the last ramp, both at the loaded trim
+    ramp = data["v(xtop.ramp)"]
+    figures["ramp_wake_err_pct"] = ramp_wake_error_pct(
+        crossing_time(time, ramp, 0.25, after=release), crossing_time(time, ramp, 0.60, after=release),
+        crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))
+
+    # buffer offset on ref_lo's read, at the end of its settling, where the block run takes it
+    raws = first_raws(events, RELEASE_NS)
+    t_release_lo = (raws[REF_LO]["time_ns"] - (raws[REF_LO]["raw"] + 1) * CLOCK_NS) * 1e-9
+    t_settled = t_release_lo - 1e-9
+    figures["buffer_offset_lo_uv"] = (value_at(time, data["v(xtop.vbuf)"], t_settled)
+                                      - value_at(time, data["v(xtop.bus)"], t_settled)) * 1e6
+    return figures, codes, raws
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rails", action="store_true")
+    parser.add_argument("--step", action="store_true")
+    options = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("capture: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    chan_en = 0xfff if options.rails else 0xc03
+    # the last code arrives 16.6 us after the release, 36.7 us with all rails
+    stop_ns = RELEASE_NS + (39e3 if options.rails else 18e3)
+
+    try:
+        parameters, block_figures = blocks.run(folder, TIMEOUT_S)
+        model, model_events, parameters = calibrated_model(folder, "cal", chan_en, parameters,
+                                                           block_figures)
+        if not model["cal_done"]:
+            raise BenchError("the model's calibration failed (cal_fail)")
+        trim, offset = int(model["trim"]), int(model["offset"])
+
+        deck = capture_deck(folder, trim, offset, chan_en, stop_ns, options.step)
+        run_ngspice(deck, os.path.join(folder, "capture.log"), TIMEOUT_S)
+        events = read_events(os.path.join(folder, "cosim_events.txt"))
+        figures, codes, raws = capture_figures(folder, events, trim, offset, chan_en)
+        figures["draw_match_uv"] = abs(figures["buffer_offset_lo_uv"]
+                                       - block_figures["buffer_offset_lo_uv"])
+
+        # the model's capture beside the transistors'
+        release_model = next(e["time_ns"] for e in model_events if e["kind"] == "release")
+        model_codes = first_codes(model_events, release_model)
+        model_raws = first_raws(model_events, release_model)
+        figures["model_agree_lsb"] = worst((abs(model_codes[k]["code"] - codes[k]["code"])
+                                            for k in COMPARED), "model codes")
+        figures["model_raw_diff_count"] = worst((abs(model_raws[k]["raw"] - raws[k]["raw"])
+                                                 for k in (REF_LO, REF_HI)), "model raw counts")
+        figures["tranpoints"] = read_time_points(os.path.join(folder, "capture.log"))
+    except (BenchError, DeckError, MeasureError, subprocess.SubprocessError, StopIteration,
+            KeyError) as error:
+        print(f"capture: {error!r}", file=sys.stderr)
+        return 1
+
+    for name, value in parameters:
+        if not name.startswith("ramp_slope_"):
+            print(f"model_{name} = {value:.6g}")
+    print(f"model_ramp_slope_{trim} = {dict(parameters)[f'ramp_slope_{trim}']:.6g}")
+    for name, value in block_figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_cal_us = {model['cal_us']:.6g}")
+    print(f"trim = {trim}")
+    print(f"offset = {offset}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for k in sorted(codes):
+        print(f"code_{k} = {codes[k]['code']}")
+    for k in sorted(raws):
+        print(f"raw_{k} = {raws[k]['raw']}")
+    for k in COMPARED:
+        print(f"model_code_{k} = {model_codes[k]['code']}")
+        print(f"model_raw_{k} = {model_raws[k]['raw']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""Slope, start, linearity, wake and supply figures of the ramp bench."""
+
+import os
+import sys
+
+import numpy
+
+from measure import (MeasureError, average, crossing_time, post_main, read_wrdata,
+                     value_at)
+
+RAMP_LSB = 1.95e-3
+NOMINAL_SLOPE = 97.3e3
+CODES = 256
+
+# bench timing
+T_GO = 2.3801e-6
+T_SEARCH = 2.39e-6
+
+# The slope is taken from 0.2 to 0.70 V, and the linearity up to 0.76 V so
+# that the ramp keeps its headroom above full scale at ss_cold.
+LEVEL_LOW = 0.2
+LEVEL_HIGH = 0.70
+LEVEL_TOP = 0.76
+
+# windows of the settled and wake slopes and of the supply currents
+SLOPE_FROM, SLOPE_TO = 2.48e-6, 2.88e-6
+RUN_FROM, RUN_TO = 3.4e-6, 5.4e-6
+OFF_FROM, OFF_TO = 0.5e-6, 0.95e-6
+
+COLUMNS = ["time", "v(ramp)", "v(vref_lo)", "i(vdda)"]
+
+
+def read_run(folder, name):
+    wave = read_wrdata(os.path.join(folder, f"ramp_{name}.txt"), COLUMNS)
+    return wave["time"], wave["v(ramp)"], wave["v(vref_lo)"], wave["i(vdda)"]
+
+
+def ramp_slope(time, ramp):
+    """Slope from LEVEL_LOW to LEVEL_HIGH, and the time of LEVEL_LOW."""
+    t_low = crossing_time(time, ramp, LEVEL_LOW, after=T_SEARCH)
+    t_high = crossing_time(time, ramp, LEVEL_HIGH, after=T_SEARCH)
+    if not t_high > t_low:
+        raise MeasureError(f"ramp passes {LEVEL_HIGH} V before {LEVEL_LOW} V")
+    return (LEVEL_HIGH - LEVEL_LOW) / (t_high - t_low), t_low
+
+
+def slope_and_start(time, ramp, reference):
+    """Slope, and the start below the reference at the release in LSB, where the
+    start is the slope's line taken back from LEVEL_LOW."""
+    slope, t_low = ramp_slope(time, ramp)
+    start = LEVEL_LOW - slope * (t_low - T_GO)
+    return slope, (value_at(time, reference, T_GO) - start) / RAMP_LSB
+
+
+def inl_lsb(time, ramp):
+    """Largest distance of the ramp from its line, from LEVEL_LOW to LEVEL_TOP."""
+    slope, t_low = ramp_slope(time, ramp)
+    t_top = crossing_time(time, ramp, LEVEL_TOP, after=T_SEARCH)
+    inside = (time >= t_low) & (time <= t_top)
+    line = LEVEL_LOW + (time[inside] - t_low) * slope
+    return float(numpy.max(abs(ramp[inside] - line))) / RAMP_LSB
+
+
+def window_slope(time, ramp):
+    return (value_at(time, ramp, SLOPE_TO) - value_at(time, ramp, SLOPE_FROM)) / (
+        SLOPE_TO - SLOPE_FROM)
+
+
+def supply_step(nominal, stepped):
+    """Moves of slope (%), start (LSB) and full-scale code (counts) between two
+    (slope, start_lsb) pairs.
+
+    Full scale sits CODES + start_lsb counts above the ramp's start, so its move
+    adds the slope's share of that span to the start's move, both as magnitudes.
+    """
+    slope_pct = abs(stepped[0] / nominal[0] - 1) * 100
+    start_lsb = abs(stepped[1] - nominal[1])
+    full_scale_count = (CODES + nominal[1]) * slope_pct / 100 + start_lsb
+    return slope_pct, start_lsb, full_scale_count
+
+
+def measure(folder):
+    figures = {}
+
+    # code 128, settled
+    time, ramp, reference, supply = read_run(folder, "128")
+    settled = slope_and_start(time, ramp, reference)
+    settled_window = window_slope(time, ramp)
+    inl = [inl_lsb(time, ramp)]
+    figures["slope_share"] = settled[0] / NOMINAL_SLOPE
+    figures["start_lsb"] = settled[1]
+    figures["iramp_ua"] = -average(time, supply, RUN_FROM, RUN_TO) * 1e6
+
+    # ends of the trim range
+    for code, name in [("0", "slope_lo_share"), ("255", "slope_hi_share")]:
+        time, ramp, _, _ = read_run(folder, code)
+        figures[name] = ramp_slope(time, ramp)[0] / NOMINAL_SLOPE
+        inl.append(inl_lsb(time, ramp))
+    figures["ramp_inl_lsb"] = max(inl)
+
+    # code 128 after a wake
+    time, ramp, _, supply = read_run(folder, "wake")
+    figures["wake_err_pct"] = abs(window_slope(time, ramp) / settled_window - 1) * 100
+    figures["ipd_ua"] = -average(time, supply, OFF_FROM, OFF_TO) * 1e6
+
+    # each supply stepped alone
+    for supply_name in ["vdda", "vccd"]:
+        time, ramp, reference, _ = read_run(folder, supply_name)
+        stepped = slope_and_start(time, ramp, reference)
+        slope_pct, start_lsb, full_scale_count = supply_step(settled, stepped)
+        figures[f"slope_{supply_name}_pct"] = slope_pct
+        figures[f"start_{supply_name}_lsb"] = start_lsb
+        figures[f"full_scale_{supply_name}_count"] = full_scale_count
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(post_main("ramp", lambda folder: measure(folder).items()))

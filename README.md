@@ -23,6 +23,7 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
           ramp --> mr_comp (preamp + latch) --> cmp
  mr_bias: beta multiplier with start-up and power-down
  mr_ctrl: wake, sample, precharge, read, count, calibrate
+ mr_model: real-number model of the analog path around mr_ctrl
 ```
 
 ## Results
@@ -108,6 +109,22 @@ ramp is then released and the controller counts cycles until the latch reports
 the ramp above the buffer output. The code is that count less the
 offset code, so the 0.2 V reference converts to 0.
 
+The macro is normally calibrated once, and the codes stored by the system are
+loaded with cal_load while pd is high, so a wake goes straight to the capture.
+In our benches those codes come from the real-number model (model/mr_model.sv),
+whose parameters are taken from short block runs of the very mr_top netlist, at
+the same corner and mismatch seed, that the capture then simulates. The block
+runs (scripts/blocks.py) wake and sample the cells as a capture does, read every
+cell, and release full ramps at trim 0x80 and short ones at nine trim codes. They
+give the cells' cubic transfer and their own offsets, the bus and buffer
+transfer, droop, the charge a read leaves on a cell, the ramp's start (also at
+the first release after the wake), its slope at every trim code by superposition
+of the nine, the settling and bend of the ramp, and the comparator's delay and
+offset. The latch keeps integrating the preamp for about 10 ns after its clock
+edge, so the short ramps are clocked at nine phases to find that aperture.
+mr_ctrl then calibrates against the model in Icarus (model/mr_bench.sv), and the
+capture bench loads the result into the transistors.
+
 Calibration trims the ramp so that the two reference cells lie 256 counts
 apart, searching bit 7 down to bit 0 in a working register, and takes the offset
 as the rounded mean of four ref_lo conversions. It then converts ref_hi once more
@@ -141,25 +158,29 @@ off, a capture or calibration in progress is dropped and no new one starts.
 | spice/ | mr_core (array, bus, buffer, drivers) and mr_top (the analog macro) |
 | layout/ | Magic Tcl script that draws mr_core, and its plot script |
 | rtl/ | controller mr_ctrl and its ngspice co-simulation wrapper |
+| model/ | real-number model of the analog path, and its Icarus bench around mr_ctrl |
 | benches/ | ngspice decks, one per bench |
-| scripts/ | post-processing of the capture and linearity benches |
-| tests/ | controller test in Icarus, script tests, planted faults |
+| scripts/ | block runs and decks of the capture and cal benches, post-processing and fits |
+| flow/ | mr_ctrl through the stock OpenROAD flow at 50 MHz (slow and fast corners) |
+| tests/ | controller bench around the model and reset test, script tests, planted faults and test inputs |
 | signoff/ | sign-off configurations (modramp, mr_core), locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside CI |
-| doc/ | design review, design failures, crossings and the layout plot |
+| transistor_cal/ | configuration of the controller's own calibration on transistors, outside CI |
+| doc/ | datasheet and its plots, design review, design failures, crossings and the layout plot |
 
 ## Build and test
 
 `make` netlists the cells, compiles the controller for co-simulation, draws
-mr_core into build/layout/ and runs a capture of all ten rails at typical, which
-prints the codes. On commit 0063918 that run took 1,393 s of CPU (599,289
-transient time points), and every rail's code was within 1 LSB of ideal
-(schematic). `make test` builds everything from source, runs the controller
-test in Icarus and the script tests, then `signoff run` on each configuration in
+mr_core into build/layout/ and runs the ten-rail capture at typical, which
+prints the codes. `make test` builds everything from source, runs the controller
+bench and the script tests, then `signoff run` on each configuration in
 signoff/, and prints `signoff/pending`. `.ci/run` installs what the build needs
 and calls `make test`. `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges (doc/crossings.rst),
-and CI does not run it.
+and `make transistor-cal` runs the controller's own calibration on the
+transistors followed by a ten-rail capture (doc/transistor_cal.rst). CI runs
+neither. doc/plots.py draws the datasheet's plots from the run folders of a
+signoff run, with Debian's python3-matplotlib, outside CI.
 
 The project needs `signoff`, the sign-off tool of this design flow, together
 with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the
