@@ -385,6 +385,21 @@ Capture stopped at its start at ff_hot
    drivers [capture, ff_hot]. The capture and block runs now integrate with
    gear, as the ramp bench already did.
 
+Ramp loaded by the comparator's input
+   At ff_hot the capture's ramps at trim 17 ran 1 % slower than the slope
+   runs' ramps at the same code, and ref_hi read 270 where the model said 267
+   [capture, ff_hot, extracted core]. The DAC's bias nodes did not move over
+   40 us, but ramp after ramp on ref_hi ran faster, because each read leaves
+   ref_hi at the bus level and the comparator's input loads the ramp by the
+   level it is compared with. Over the same 2 us, in[1]'s ramp (0.44 V at the
+   buffer) ran 1.24 % faster than in[0]'s (0.68 V) at ff_hot, and 0.17 % and
+   0.28 % slower at tt and ss_cold [capture, each corner, schematic core]. This
+   bows the transfer by about a count at ff_hot. The model now scales the slope
+   by the compared level (ramp_load, from an in[1] ramp in the block runs), and
+   the slope runs sample ref_hi again before each ramp. The circuit is not
+   mended: the preamp's input device would have to load the ramp by the same
+   charge at every level.
+
 Offset from four drifting reads
    Each read of a cell leaves it at the bus level less 0.6 mV, which the read
    switch takes with it [blocks, tt]. The four ref_lo conversions behind the

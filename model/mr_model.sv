@@ -39,6 +39,10 @@ module mr_model (
     // ramp: v = start + s (t - lag (1 - exp(-t / tau))) - bend s^2 t^2 / 2 from the
     // release, s by trim code
     real ramp_start, ramp_lag, ramp_tau, ramp_bend;
+
+    // the comparator's input loads the ramp by the level it is compared with:
+    // slopes are taken at ramp_load_level, and rise by ramp_load per volt below it
+    real ramp_load, ramp_load_level;
     real ramp_slope [256];
     real wake_start, wake_ratio;
 
@@ -80,6 +84,8 @@ module mr_model (
         ramp_lag    = next("ramp_lag");
         ramp_tau    = next("ramp_tau");
         ramp_bend   = next("ramp_bend");
+        ramp_load   = next("ramp_load");
+        ramp_load_level = next("ramp_load_level");
         for (int code = 0; code < 256; code++) ramp_slope[code] = next($sformatf("ramp_slope_%0d", code));
         wake_start  = next("wake_start");
         wake_ratio  = next("wake_ratio");
@@ -159,7 +165,7 @@ module mr_model (
 
     always @(posedge ramp_go) begin
         released_at = $realtime;
-        slope = ramp_slope[trim_dac];
+        slope = ramp_slope[trim_dac] * (1.0 + ramp_load * (ramp_load_level - vbuf($realtime)));
         start = ramp_start;
         if (after_wake) begin
             slope = slope * wake_ratio;

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from measure import MeasureError, crossing_time, polyfit, read_time_points, read_wrdata
-from schedule import RELEASE_NS, Schedule, T_TRACK, convert, wake
+from schedule import Schedule, T_TRACK, convert, wake
 from top_deck import (CAPTURE_INPUTS, CLOCK_NS, DeckError, control_resistors, edge_ns, prologue, run_ngspice,
                       sources, storage_node, top_instance)
 
@@ -21,8 +21,9 @@ BUFFER_CENTRE = 0.45
 SHORT_TRIMS = [BASE_TRIM, 0x00] + [BASE_TRIM | (1 << bit) for bit in range(7)]
 FULL_COUNTS = 340
 SHORT_COUNTS = 60
-# ref_lo crosses after 6 to 22 counts over the corners; the first edge resets the latch
-CLOCKED_COUNTS = range(3, 25)
+# ref_lo crosses after 6 to 22 counts over the corners, later with mismatch; the
+# first edge resets the latch
+CLOCKED_COUNTS = range(3, 32)
 
 # fits skip the release's switching and kick
 FIT_FROM_S = 30e-9
@@ -36,9 +37,11 @@ def block_schedule():
     schedule = Schedule()
     cycle = wake(schedule) + 1
 
-    # first ramp after the wake, then a settled one, both at the base code
+    # first ramp after the wake, then settled ones, all at the base code; in[1]'s
+    # shows how the comparator's input loads the ramp at a lower level
     _, cycle = convert(schedule, cycle, 0, FULL_COUNTS, trim=BASE_TRIM)
     _, cycle = convert(schedule, cycle, REF_HI, FULL_COUNTS)
+    _, cycle = convert(schedule, cycle, 1, FULL_COUNTS)
 
     # ref_lo on short ramps at each code of the set, each after a track's time at its
     # code. The latch is clocked through ref_lo's crossing, and each release is moved
@@ -51,7 +54,7 @@ def block_schedule():
                            clocked=CLOCKED_COUNTS)
 
     # every other cell read once, for the transfer of cell, bus and buffer
-    for cell in range(1, 10):
+    for cell in range(2, 10):
         _, cycle = convert(schedule, cycle, cell, 0)
     return schedule, edge_ns(cycle + 2)
 
@@ -59,12 +62,15 @@ def block_schedule():
 def slope_schedule(codes):
     """Wake, then a full ramp at each code, each after a track's time at its code.
 
-    The first ramp after the wake is repeated, so that every measured ramp is settled."""
+    The first ramp after the wake is repeated, so that every measured ramp is settled,
+    and ref_hi is sampled again before each, since a read leaves it at the bus level."""
     schedule = Schedule()
     cycle = wake(schedule) + 1
     for code in [codes[0]] + list(codes):
         schedule.set_trim(cycle, code)
-        _, cycle = convert(schedule, cycle + T_TRACK, REF_HI, FULL_COUNTS)
+        schedule.set(cycle, "wr", 1)
+        schedule.set(cycle + T_TRACK, "wr", 0)
+        _, cycle = convert(schedule, cycle + T_TRACK + 1, REF_HI, FULL_COUNTS)
     return schedule, edge_ns(cycle + 2)
 
 
@@ -274,7 +280,17 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         modelled = entry["start"] + ramp_shape(entry["t"], entry["slope"], lag, tau, bend)
         entry["residual"] = float(numpy.max(abs(entry["v"] - modelled)))
 
-    short = {entry["trim"]: entry["slope"] for entry in ramps[2:]}
+    # the comparator's load on the ramp, from in[1]'s ramp against ref_hi's, over the
+    # part before in[1]'s decision
+    lower = ramps[2]
+    t_end = crossing_time(lower["t"], lower["v"], vbuf_read[1]) - 300e-9
+    common = lambda entry: (entry["t"] >= 300e-9) & (entry["t"] <= t_end)
+    slope_hi = polyfit(settled["t"][common(settled)], settled["v"][common(settled)], 1)[1]
+    slope_lower = polyfit(lower["t"][common(lower)], lower["v"][common(lower)], 1)[1]
+    load_level = vbuf_read[REF_HI]
+    ramp_load = (slope_lower / slope_hi - 1) / (load_level - vbuf_read[1])
+
+    short = {entry["trim"]: entry["slope"] for entry in ramps[3:]}
     if sorted(short) != sorted(SHORT_TRIMS):
         raise MeasureError("block run: the short ramps miss a code of the set")
     ratio = {code: short[code] / short[BASE_TRIM] for code in SHORT_TRIMS}
@@ -308,10 +324,13 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         # the kick keeps the ramp below the buffer output at the first edge
         seen = [at(cmp, edge_ns(entry["release"] + count) * 1e-9 + 15e-9) > threshold
                 for count in entry["clocked"]]
+        # a ramp that decides at its first clocked edge or not at all bounds nothing
         if seen[0] or True not in seen:
-            raise MeasureError(f"block run: no decision on the clocked ramp at {entry['t0']:g} s")
+            continue
         decided = edge_ns(entry["release"] + entry["clocked"][seen.index(True)]) * 1e-9
         bounds.append((entry["t_zero"] - decided, entry["t_zero"] - decided + CLOCK_NS * 1e-9))
+    if len(bounds) < 5:
+        raise MeasureError(f"block run: only {len(bounds)} clocked ramps decided in their window")
     aperture, window, misses = latch_aperture(bounds)
     comp_delay = preamp_delay - aperture
 
@@ -334,7 +353,8 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
     parameters += [("bus_a0", bus_fit[0]), ("bus_a1", bus_fit[1])]
     parameters += [(f"buf_o{n}", offsets[n]) for n in range(4)]
     parameters += [("read_drift", read_drift), ("read_kick", read_kick), ("ramp_start", start), ("ramp_lag", lag),
-                   ("ramp_tau", tau), ("ramp_bend", bend)]
+                   ("ramp_tau", tau), ("ramp_bend", bend), ("ramp_load", ramp_load),
+                   ("ramp_load_level", load_level)]
     parameters += [(f"ramp_slope_{code}", slopes[code]) for code in range(256)]
     parameters += [("wake_start", wake_start), ("wake_ratio", wake_slope / base_slope),
                    ("comp_delay", comp_delay), ("comp_offset", comp_offset)]
@@ -344,6 +364,7 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
     for entry in ramps:
         entry_start = wake_start if entry is ramps[0] else start
         entry_slope = wake_slope if entry is ramps[0] else slopes[entry["trim"]]
+        entry_slope *= 1 + ramp_load * (load_level - at(vbuf, entry["t0"]))
         modelled = entry["t0"] + preamp_delay + ramp_time(entry_start, entry_slope, lag, tau, bend,
                                                           entry["level"] + comp_offset)
         crossing_errors.append((modelled - entry["t_zero"]) / 20e-9)
@@ -353,7 +374,8 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         "slope_untrimmed_share": 0.3 / NOMINAL_SLOPE / (
             crossing_time(settled["t"], settled["v"], 0.6) - crossing_time(settled["t"], settled["v"], 0.3)),
         "ramp_fit_residual_mv": max(entry["residual"] for entry in ramps) * 1e3,
-        "crossing_err_count": max(abs(e) for e in crossing_errors[:2]),
+        "crossing_err_count": max(abs(e) for e in crossing_errors[:3]),
+        "ramp_load_pct_per_v": ramp_load * 100,
         "preamp_delay_ns": preamp_delay * 1e9,
         "latch_aperture_ns": aperture * 1e9,
         "latch_window_ns": window * 1e9,

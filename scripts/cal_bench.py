@@ -5,7 +5,7 @@ import sys
 
 import blocks
 from capture_bench import BenchError, TIMEOUT_S, calibrated_model
-from measure import MeasureError, code_transitions, inl_lsb, read_events
+from measure import MeasureError, code_transitions, inl_lsb
 
 
 def sweep(events):

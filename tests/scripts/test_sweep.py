@@ -49,5 +49,23 @@ class InlTest(unittest.TestCase):
             inl_lsb([2.0, 1.0, 0.0])
 
 
+
+
+class SweepEventsTest(unittest.TestCase):
+    def test_levels_pair_with_their_codes(self):
+        from cal_bench import sweep
+        events = [{"kind": "raw", "chan": 10}, {"kind": "input", "nanovolts": 200000000},
+                  {"kind": "code", "code": 0}, {"kind": "input", "nanovolts": 500000000},
+                  {"kind": "cross", "chan": 1}, {"kind": "code", "code": 128}]
+        self.assertEqual(sweep(events), ([0.2, 0.5], [0, 128]))
+
+    def test_code_without_level_fails(self):
+        from cal_bench import sweep
+        with self.assertRaises(MeasureError):
+            sweep([{"kind": "code", "code": 3}])
+        with self.assertRaises(MeasureError):
+            sweep([{"kind": "input", "nanovolts": 1}])
+
+
 if __name__ == "__main__":
     unittest.main()
