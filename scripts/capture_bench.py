@@ -261,8 +261,8 @@ def main():
         print("capture: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     chan_en = 0xfff if options.rails else 0xc03
-    # the last code arrives 16.6 us after the release, 36.7 us with all rails
-    stop_ns = RELEASE_NS + (39e3 if options.rails else 18e3)
+    # the last code arrives 16.6 us after the release, 42.6 us with all rails
+    stop_ns = RELEASE_NS + (45e3 if options.rails else 18e3)
 
     try:
         parameters, block_figures = blocks.run(folder, TIMEOUT_S)
