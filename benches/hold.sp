@@ -79,6 +79,32 @@ set num_threads=1
 save xcorea.xc0.s xcorea.xc1.s xcorea.xc2.s xcorea.xc3.s xcorea.xc4.s xcorea.xc5.s xcorea.xc6.s xcorea.xc7.s xcorea.xc8.s xcorea.xc9.s xcorea.xc10.s xcorea.xc11.s xcoreb.xc0.s xcoreb.xc1.s xcoreb.xc2.s xcoreb.xc3.s xcoreb.xc4.s xcoreb.xc5.s xcoreb.xc6.s xcoreb.xc7.s xcoreb.xc8.s xcoreb.xc9.s xcoreb.xc10.s xcoreb.xc11.s
 tran 10n 101.6u
 
+* storage nodes by name once, so that the extracted core's names are found too
+let s_a0 = v(xcorea.xc0.s)
+let s_a1 = v(xcorea.xc1.s)
+let s_a2 = v(xcorea.xc2.s)
+let s_a3 = v(xcorea.xc3.s)
+let s_a4 = v(xcorea.xc4.s)
+let s_a5 = v(xcorea.xc5.s)
+let s_a6 = v(xcorea.xc6.s)
+let s_a7 = v(xcorea.xc7.s)
+let s_a8 = v(xcorea.xc8.s)
+let s_a9 = v(xcorea.xc9.s)
+let s_a10 = v(xcorea.xc10.s)
+let s_a11 = v(xcorea.xc11.s)
+let s_b0 = v(xcoreb.xc0.s)
+let s_b1 = v(xcoreb.xc1.s)
+let s_b2 = v(xcoreb.xc2.s)
+let s_b3 = v(xcoreb.xc3.s)
+let s_b4 = v(xcoreb.xc4.s)
+let s_b5 = v(xcoreb.xc5.s)
+let s_b6 = v(xcoreb.xc6.s)
+let s_b7 = v(xcoreb.xc7.s)
+let s_b8 = v(xcoreb.xc8.s)
+let s_b9 = v(xcoreb.xc9.s)
+let s_b10 = v(xcoreb.xc10.s)
+let s_b11 = v(xcoreb.xc11.s)
+
 * droop from 0.3 us after the inputs moved, the step they couple in taken apart
 let lsb = 0.6 / 256
 let droop = 0
@@ -86,10 +112,10 @@ let droop60 = 0
 let feed = 0
 foreach core a b
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11
-    meas tran held find v(xcore{$core}.xc{$k}.s) at=1.15u
-    meas tran start find v(xcore{$core}.xc{$k}.s) at=1.5u
-    meas tran at60 find v(xcore{$core}.xc{$k}.s) at=61.5u
-    meas tran at100 find v(xcore{$core}.xc{$k}.s) at=101.5u
+    meas tran held find s_{$core}{$k} at=1.15u
+    meas tran start find s_{$core}{$k} at=1.5u
+    meas tran at60 find s_{$core}{$k} at=61.5u
+    meas tran at100 find s_{$core}{$k} at=101.5u
     let step = abs(start - held) / lsb
     let d60 = abs(at60 - start) / lsb
     let d100 = abs(at100 - start) / lsb

@@ -409,6 +409,11 @@ Offset from four drifting reads
    own calibration would give. On the extracted core at tt ref_lo then read 1
    [capture, tt, extracted]. It is not mended.
 
+Ten-rail capture cut short
+   The ten-rail capture stopped its transient 39 us after the release, before
+   ref_hi, the last of twelve conversions, had its code (at 42.6 us), and gave
+   no figure [capture_rails, tt]. It now runs to 45 us.
+
 Controller bench on the model
    The first run of the controller bench around the model failed 24 of 32
    cases, because the model's cells now lose charge on every read and the

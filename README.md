@@ -6,7 +6,8 @@ voltage-mode memory cells, two of which hold the 0.2 V and 0.8 V references, and
 converts them one at a time with an 8-bit single-slope ADC. Between captures the
 analog blocks are powered down and the controller keeps its trim and offset
 codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
-256.
+256. The datasheet for users of the macro is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  in[9:0], vref_lo, vref_hi
@@ -121,7 +122,12 @@ transfer, droop, the charge a read leaves on a cell, the ramp's start (also at
 the first release after the wake), its slope at every trim code by superposition
 of the nine, the settling and bend of the ramp, and the comparator's delay and
 offset. The latch keeps integrating the preamp for about 10 ns after its clock
-edge, so the short ramps are clocked at nine phases to find that aperture.
+edge, so the short ramps are clocked at nine phases to find that aperture. The
+comparator's input also loads the ramp by the level it is compared with (up to
+4.7 % per volt at ff_hot), so a ramp of in[1] at 0.5 V is measured too. After
+the model's calibration, full ramps are run at every trim code that it leaned
+on (the committed trim, its neighbours and any search step within 3 counts of
+256), and the model calibrates again with those slopes.
 mr_ctrl then calibrates against the model in Icarus (model/mr_bench.sv), and the
 capture bench loads the result into the transistors.
 
