@@ -177,10 +177,11 @@ A dash marks a corner at which the row is not run.
 
 .. note::
 
-   Placeholder table. The cells marked *fill* take the figures of the final
-   CI run (``signoff run`` on each configuration), together with its commit.
+   The figures are those of the CI run of commit fb32cab on a clean clone,
+   copied from the values.csv of each configuration's signoff run (the worst
+   value over the samples where a row has them).
 
-.. list-table:: Sign-off figures (placeholder)
+.. list-table:: Sign-off figures (CI of fb32cab)
    :header-rows: 1
    :widths: 28 12 22 10 10 10 8
 
@@ -194,66 +195,66 @@ A dash marks a corner at which the row is not run.
    * - wake_err_mid
      - 1.5 LSB
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 1
+     - 0
+     - 0
+     - met
    * - wake_err_ref_lo
      - 1.5 LSB
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 1
+     - 0
+     - 1
+     - met
    * - wake_first_code
      - 8 us
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 6.865
+     - 6.885
+     - 6.885
+     - met
    * - wake_sampled
      - 10 cells min
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 10
+     - 10
+     - 10
+     - met
    * - wake_trim_held
      - 1 min
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 1
+     - 1
+     - 1
+     - met
    * - wake_bias_up
      - 1 us
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.05857
+     - 0.06308
+     - 0.05686
+     - met
    * - convert_tt
      - 1.5 LSB
      - capture, extracted
-     - *fill*
+     - 1
      - \-
      - \-
-     - *fill*
+     - met
    * - convert_mismatch
      - 1.5 LSB
      - capture, extracted
      - seeds below
      - \-
      - \-
-     - *fill*
+     - met
    * - full_scale
      - 1.5 LSB
      - capture, extracted
-     - *fill*
+     - 5.684e-14
      - \-
      - \-
-     - *fill*
+     - met
    * - pedestal (reported)
      - none
      - capture, extracted
@@ -264,73 +265,73 @@ A dash marks a corner at which the row is not run.
    * - active_current
      - 600 uA
      - capture, extracted
-     - *fill*
+     - 244
      - \-
      - \-
-     - *fill*
+     - met
    * - model_agreement
      - 1 LSB
      - capture, model and extracted
-     - *fill*
+     - 1
      - \-
      - \-
-     - *fill*
+     - met
    * - model_raw_counts
      - 1 count
      - capture, model and extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0
+     - 0
+     - 1
+     - met
    * - same_draw
      - 100 uV
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 1.928
+     - 2.463
+     - 7.561
+     - met
    * - rails_err
      - 1.5 LSB
      - capture_rails, extracted
-     - *fill*
+     - 1
      - \-
      - \-
-     - *fill*
+     - met
    * - step_err_mid
      - 1.5 LSB
      - capture_step, extracted
-     - *fill*
+     - 0
      - \-
      - \-
-     - *fill*
+     - met
    * - step_err_ref_lo
      - 1.5 LSB
      - capture_step, extracted
-     - *fill*
+     - 1
      - \-
      - \-
-     - *fill*
+     - met
    * - step_err_full
      - 1.5 LSB
      - capture_step, extracted
-     - *fill*
+     - 5.684e-14
      - \-
      - \-
-     - *fill*
+     - met
    * - array_pattern
      - 12 cells min
      - linearity, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 12
+     - 12
+     - 12
+     - met
    * - cell_linearity
      - 0.195 %FS
      - linearity, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.01987
+     - 0.01733
+     - 0.06472
+     - met
    * - cell_linearity (mr_core)
      - 0.195 %FS
      - linearity, extracted
@@ -357,127 +358,127 @@ A dash marks a corner at which the row is not run.
      - hold, extracted
      - \-
      - \-
-     - *fill*
-     - *fill*
+     - 0.2932
+     - met
    * - buffer_phase_margin
      - 60 deg min
      - stability, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 73.21
+     - 72.42
+     - 75.07
+     - met
    * - ramp_loop_phase_margin
      - 60 deg min
      - stability, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 97.32
+     - 94.68
+     - 99
+     - met
    * - buffer_bend
      - 0.15 mV
      - buffer, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.1323
+     - 0.07718
+     - 0.2942
+     - open (pending)
    * - bias_startup
      - 2 us
      - startup, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.8735
+     - 1.022
+     - 0.8245
+     - met
    * - ramp_supply_vdda
      - 0.117 %
      - ramp, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.01761
+     - 0.03799
+     - 0.008515
+     - met
    * - ramp_supply_vccd
      - 0.117 %
      - ramp, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.001874
+     - 0.004244
+     - 0.0007399
+     - met
    * - full_scale_supply_vdda
      - 0.3 count
      - ramp, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.09728
+     - 0.1457
+     - 0.07981
+     - met
    * - full_scale_supply_vccd
      - 0.3 count
      - ramp, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.009093
+     - 0.01525
+     - 0.005373
+     - met
    * - comp_supply_vdda
      - 0.05 LSB
      - comp, schematic
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.003582
+     - 0.007014
+     - 0.004775
+     - met
    * - cal_time
      - 80 us
      - cal, model
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 65.79
+     - 66.41
+     - 62.51
+     - met
    * - cal_inl
      - 1 LSB
      - cal, model
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.3176
+     - 0.25
+     - 0.412
+     - met
    * - trim_monotonic
      - 0 codes
      - cal block runs, schematic of mr_ramp
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0
+     - 0
+     - 0
+     - met
    * - logic_bench
      - 0 failures
      - logic, RTL and model
-     - *fill*
+     - 0
      - \-
      - \-
-     - *fill*
+     - met
    * - logic_reset
      - 0 outputs
      - logic, RTL in Icarus
-     - *fill*
+     - 0
      - \-
      - \-
-     - *fill*
+     - met
    * - flow_slack_slow
      - 0 ns min
      - flow, routed mr_ctrl
-     - *fill*
+     - 0.7952
      - \-
      - \-
-     - *fill*
+     - met
    * - flow_slack_fast
      - 0 ns min
      - flow, routed mr_ctrl
-     - *fill*
+     - 0.2386
      - \-
      - \-
-     - *fill*
+     - met
    * - flow_violations
      - 0
      - flow, routed mr_ctrl
-     - *fill*
+     - 0
      - \-
      - \-
-     - *fill*
+     - met
    * - powerdown_current (stretch)
      - 1 uA
      - powerdown, extracted

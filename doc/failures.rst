@@ -409,6 +409,20 @@ Offset from four drifting reads
    own calibration would give. On the extracted core at tt ref_lo then read 1
    [capture, tt, extracted]. It is not mended.
 
+Hold bench on the extracted core
+   Once the configuration simulated the drawn core, the hold bench gave no
+   figure: its measures built each storage node's name in a loop, and signoff
+   renames only the names that a deck spells out, to the extraction's flat
+   xc0_s [CI of f1d0dea]. The deck now names each node once. Droop at ff_hot
+   is 0.293 LSB on the extraction against 0.21 on the schematic [hold, ff_hot].
+
+Planted trim fault lost in a failed sweep
+   Under the planted trim-DAC fault the cal bench at ff_hot stopped in its
+   sweep (code 252 never reached) and printed nothing, so the fault's row had
+   no value and the fault did not count as caught [CI of f1d0dea]. The bench
+   now prints the block runs' figures whatever the model's calibration and
+   sweep do, and leaves out only the figures that failed.
+
 Ten-rail capture cut short
    The ten-rail capture stopped its transient 39 us after the release, before
    ref_hi, the last of twelve conversions, had its code (at 42.6 us), and gave

@@ -29,74 +29,73 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-The figures of signoff/modramp.toml below come from `signoff run
-signoff/modramp.toml -j 8` on commit 0063918, and every one of them is from the
-schematic: each block is simulated as transistors from its xschem netlist with
-estimated wire loads. The worst value over the corners tt, ss_cold and ff_hot
-(and five mismatch seeds at tt where the row asks for them) is given. The
-verdict of that run was SIGNOFF OPEN, with every miss listed in
-`signoff/pending`. The drawn core is judged on its own extraction in
-signoff/mr_core.toml (second table).
+The figures below come from the CI run of commit fb32cab on a clean clone
+(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs). In
+signoff/modramp.toml the drawn core (mr_core) is simulated from its C
+extraction, and the other blocks as transistors from their xschem netlists
+with estimated wire loads, so the circuit rows are "extracted core". The
+capture's trim and offset come from the model's calibration at the same corner
+and seed. Every miss is listed in `signoff/pending`. The worst value over tt,
+ss_cold and ff_hot (and five mismatch seeds at tt where the row asks for them)
+is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | tt, ff_hot | met |
-| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 0 LSB | all | met |
-| First valid code after pd release (wake_first_code) | 8 us | 6.85 us | all | met |
-| Cells sampled (wake_sampled) | 10 | 10 | all | met |
-| Trim held through power-down (wake_trim_held) | 1 | 1 | all | met |
-| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.061 us | ss_cold | met |
-| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 1 LSB | tt | met |
-| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | tt seeds 1, 4, 5 | met |
-| 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | met |
-| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.16 mV | ff_hot | reported |
-| Pattern read-back (array_pattern) | 12 cells | 12 | all | met |
-| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.125 %FS | ff_hot | met (tt 0.047, ss_cold 0.035) |
-| Droop over 100 us (hold_droop) | 1 LSB | 0.21 LSB | ff_hot | met |
-| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 70.3 deg | ff_hot | met |
-| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | met |
-| Bias start-up, supply ramp and pd (bias_startup) | 2 us | 1.02 us | ss_cold | met |
-| Analog current while converting (active_current) | 600 uA | 244 uA | tt | met |
-| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.32 uA | ff_hot | met |
-| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.130 LSB | ff_hot | met |
-| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | missed (tt 0.132, ss_cold 0.077) |
-| Ramp slope, 150 mV step of vdda (ramp_supply_vdda, own row) | 0.117 % | 0.038 % | ss_cold | met |
-| Ramp slope, 150 mV step of vccd (ramp_supply_vccd, own row) | 0.117 % | 0.0043 % | ss_cold | met |
-| Full-scale move, vdda step (full_scale_supply_vdda, own row) | 0.3 count | 0.146 count | ss_cold | met |
-| Full-scale move, vccd step (full_scale_supply_vccd, own row) | 0.3 count | 0.016 count | ss_cold | met |
-| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.007 LSB | ss_cold | met |
-| cal_time, cal_inl, model_agreement, logic_bench, logic_reset, flow_* | | | | not built |
-
-The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) passes DRC
-in KLayout and Magic, LVS and C extraction in `signoff run signoff/mr_core.toml`
-on this commit's layout, and its planted fault (one capacitor half of cell 11
-left off its storage node) is caught by LVS. doc/mr_core_layout.png is drawn
-from build/layout/mr_core.gds by layout/plot.py. The figures below are from that
-run, on the extracted core with mr_bias and mr_comp as schematics.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|
-| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.019 | 0.017 | 0.068 | open: mr_bias and mr_comp not drawn |
-| Storage wiring spread (storage_match, own row) | 1 fF | 0.07 | | | met |
-| Storage-to-storage coupling (storage_coupling, own row) | 0.5 fF | 0 | | | met |
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | tt, seed 2 | extracted core | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | tt, ff_hot, seed 1 | extracted core | met |
+| First valid code after pd release (wake_first_code) | 8 us | 6.93 us | seed 3 | extracted core | met |
+| Cells sampled (wake_sampled) | 10 | 10 | all | extracted core | met |
+| Trim held through power-down (wake_trim_held) | 1 | 1 | all | extracted core | met |
+| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.064 us | seed 3 | extracted core | met |
+| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 1 LSB | tt | extracted core | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 1, 2, 5 | extracted core | met |
+| 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | extracted core | met |
+| Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 1 LSB | tt | model and extracted core | met |
+| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | ff_hot, seeds 2, 5 | model and extracted core | met |
+| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 7.6 uV | ff_hot | extracted core | met |
+| Calibration time (cal_time) | 80 us | 66.4 us | ss_cold | model | met |
+| INL over a full sweep (cal_inl) | 1 LSB | 0.41 LSB | ff_hot | model | met |
+| Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all | block runs | met |
+| Controller bench failures (logic_bench) | 0 | 0 | | RTL and model | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
+| Slack at the slow and fast corners (flow_slack_slow, flow_slack_fast) | 0 ns | 0.795, 0.239 ns | | routed mr_ctrl | met |
+| Routing violations (flow_violations) | 0 | 0 | | routed mr_ctrl | met |
+| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.127 mV | ff_hot | extracted core | reported |
+| Pattern read-back (array_pattern) | 12 cells | 12 | all | extracted core | met |
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.065 %FS | ff_hot | extracted core | met (tt 0.020, ss_cold 0.017) |
+| Droop over 100 us (hold_droop) | 1 LSB | 0.29 LSB | ff_hot | extracted core | met |
+| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 70.3 deg | ff_hot | schematic | met |
+| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | schematic | met |
+| Bias start-up, supply ramp and pd (bias_startup) | 2 us | 1.02 us | ss_cold | schematic | met |
+| Analog current while converting (active_current) | 600 uA | 244 uA | tt | extracted core | met |
+| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.32 uA | ff_hot | schematic | met |
+| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.129 LSB | ff_hot | schematic | met |
+| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | schematic | missed (tt 0.132, ss_cold 0.077) |
+| Ramp slope, 150 mV step of vdda or vccd (ramp_supply_*, own rows) | 0.117 % | 0.038 % | ss_cold | schematic | met |
+| Full-scale move, vdda or vccd step (full_scale_supply_*, own rows) | 0.3 count | 0.146 count | ss_cold | schematic | met |
+| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.007 LSB | ss_cold | schematic | met |
+| All ten rails at tt (rails_err, own row) | 1.5 LSB | 1 LSB | tt | extracted core | met |
+| Supplies stepped 150 mV in power-down (step_err_mid, step_err_ref_lo, step_err_full, own rows) | 1.5 LSB | 1 LSB (ref_lo; 0.5 and 0.8 V read 128 and 256) | tt | extracted core | met |
 
-Each storage node carries 165.0 fF of extracted wiring, and 1.2 fF of it couples
-to the bus, equally on every cell. The read gain a1 is 0.777 at tt on the
-extraction against 0.808 on the schematic.
+The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 129, 22, 52, 83, 113,
+144, 174, 204 and 235 at tt. The codes for 0.8 V, 0.5 V, ref_lo and ref_hi
+(converted last) in the capture bench were 256, 129,
+1 and 256 at tt (trim 91, offset 12), 256, 128, 0 and 256 at ss_cold (177, 13)
+and 257, 128, 1 and 257 at ff_hot (18, 12), and the model said the same except
+for one count at 0.5 V at tt and at ff_hot's references. ref_lo reads 1 where
+the offset, the rounded mean of four ref_lo reads, falls a count below a single
+read, because each read takes 0.6 mV from the cell (doc/failures.rst). A
+capture took 196,000 to 211,000 transient time points for its 18 us, and its
+block runs 40,900 to 43,600 more, with 10,600 to 23,100 for the full ramps at
+the trim codes the calibration leaned on. The planted faults (bias start-up,
+trim unit on the wrong bit, search comparison, and the layout's half-connected
+cell) were all caught.
 
-The supply steps go down by 150 mV at tt and ff_hot, and up at ss_cold, whose
-1.62 V is the bottom of the range.
-
-The codes of that run for 0.8 V, 0.5 V, ref_lo and ref_hi (converted last)
-were 256, 129, 0 and 256 at tt, 256, 128, 0 and 256 at ss_cold, and 256, 127, 0
-and 255 at ff_hot. The untrimmed ramp slope (trim 0x80) was 0.83, 1.05 and 1.34
-of nominal at ss_cold, tt and ff_hot, inside the trim range. The worst cell's
-gain against the line through the references, as its error at full scale, was
-0.71, 0.41 and 1.91 LSB at tt, ss_cold and ff_hot (linearity bench,
-gain_err_lsb). A cell near 0.2 V magnifies any error by 0.6 V / (V - 0.2 V) in
-that figure, so on the schematic it mostly shows the buffer's bend. The capture
-took 384,867, 413,526 and 362,216 transient time points at tt, ss_cold and
-ff_hot. The planted start-up fault was caught.
+The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) is also
+judged on its own in signoff/mr_core.toml: DRC in KLayout and Magic, LVS and C
+extraction pass, the planted layout fault is caught by LVS, and cell_linearity stays open in signoff/pending because its bench needs mr_bias and mr_comp, which are not drawn. doc/mr_core_layout.png is drawn from build/layout/mr_core.gds
+by layout/plot.py. The read gain a1 is 0.777 at tt on the extraction (linearity
+bench) against 0.808 on the schematic.
 
 ## How it works
 
