@@ -258,9 +258,9 @@ A dash marks a corner at which the row is not run.
    * - pedestal (reported)
      - none
      - capture, extracted
-     - *fill*
-     - *fill*
-     - *fill*
+     - -0.03027
+     - 0.01839
+     - -0.1272
      - reported
    * - active_current
      - 600 uA
@@ -335,24 +335,24 @@ A dash marks a corner at which the row is not run.
    * - cell_linearity (mr_core)
      - 0.195 %FS
      - linearity, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.01866
+     - 0.01697
+     - 0.06809
+     - open (pending)
    * - storage_match (mr_core)
      - 1 fF
      - storage, extracted
-     - *fill*
+     - 0.06961
      - \-
      - \-
-     - *fill*
+     - met
    * - storage_coupling (mr_core)
      - 0.5 fF
      - storage, extracted
-     - *fill*
+     - 0
      - \-
      - \-
-     - *fill*
+     - met
    * - hold_droop
      - 1 LSB
      - hold, extracted
@@ -489,17 +489,17 @@ A dash marks a corner at which the row is not run.
    * - input_noise (stretch, .noise estimate)
      - 0.25 LSB
      - noise, extracted
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 0.1067
+     - 0.08531
+     - 0.1286
+     - met (stretch)
 
 Rows marked (mr_core) come from signoff/mr_core.toml, which judges the drawn
 core on its own. The flow rows are timed at the flow's own slow and fast
 library corners, and the logic rows do not depend on an analog corner, so they
 stand in the tt column.
 
-.. list-table:: convert_mismatch at tt, five seeds (placeholder)
+.. list-table:: convert_mismatch at tt, five seeds (CI of fb32cab, extracted core)
    :header-rows: 1
 
    * - Seed
@@ -509,11 +509,11 @@ stand in the tt column.
      - 4
      - 5
    * - Worst of 0.2, 0.5 and 0.8 V (LSB)
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
-     - *fill*
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
 
 Figures of the plot runs
 ~~~~~~~~~~~~~~~~~~~~~~~~
