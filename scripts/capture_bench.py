@@ -181,20 +181,13 @@ wrdata capture.txt {written}
 
 # figures
 
-def first_codes(events, after_ns):
-    codes = {}
+def first_by_cell(events, kind, after_ns):
+    """Each cell's first event of a kind after a time."""
+    found = {}
     for event in events:
-        if event["kind"] == "code" and event["time_ns"] > after_ns:
-            codes.setdefault(event["chan"], event)
-    return codes
-
-
-def first_raws(events, after_ns):
-    raws = {}
-    for event in events:
-        if event["kind"] == "raw" and event["time_ns"] > after_ns:
-            raws.setdefault(event["chan"], event)
-    return raws
+        if event["kind"] == kind and event["time_ns"] > after_ns:
+            found.setdefault(event["chan"], event)
+    return found
 
 
 def capture_figures(folder, events, trim, offset, chan_en):
@@ -203,7 +196,7 @@ def capture_figures(folder, events, trim, offset, chan_en):
                        + [f"v({storage_node(k)})" for k in range(10)])
     time = data["time"]
     release = RELEASE_NS * 1e-9
-    codes = first_codes(events, RELEASE_NS)
+    codes = first_by_cell(events, "code", RELEASE_NS)
     expected = [k for k in range(12) if chan_en >> k & 1]
     missing = [k for k in expected if k not in codes]
     if missing:
@@ -243,7 +236,7 @@ def capture_figures(folder, events, trim, offset, chan_en):
         crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))
 
     # buffer offset on ref_lo's read, at the end of its settling, where the block run takes it
-    raws = first_raws(events, RELEASE_NS)
+    raws = first_by_cell(events, "raw", RELEASE_NS)
     t_release_lo = (raws[REF_LO]["time_ns"] - (raws[REF_LO]["raw"] + 1) * CLOCK_NS) * 1e-9
     t_settled = t_release_lo - 1e-9
     figures["buffer_offset_lo_uv"] = (value_at(time, data["v(xtop.vbuf)"], t_settled)
@@ -281,8 +274,8 @@ def main():
 
         # the model's capture beside the transistors'
         release_model = next(e["time_ns"] for e in model_events if e["kind"] == "release")
-        model_codes = first_codes(model_events, release_model)
-        model_raws = first_raws(model_events, release_model)
+        model_codes = first_by_cell(model_events, "code", release_model)
+        model_raws = first_by_cell(model_events, "raw", release_model)
         figures["model_agree_lsb"] = worst((abs(model_codes[k]["code"] - codes[k]["code"])
                                             for k in COMPARED), "model codes")
         figures["model_raw_diff_count"] = worst((abs(model_raws[k]["raw"] - raws[k]["raw"])

@@ -4,7 +4,7 @@ import numpy
 
 import helpers  # noqa: F401
 import blocks
-from capture_bench import codes_to_measure
+from capture_bench import codes_to_measure, first_by_cell
 from measure import MeasureError
 
 
@@ -89,6 +89,18 @@ class CodesToMeasureTest(unittest.TestCase):
 
     def test_end_codes_stay_in_range(self):
         self.assertEqual(codes_to_measure({"trim": 255}, []), {254, 255})
+
+
+class FirstByCellTest(unittest.TestCase):
+    def test_first_event_of_each_cell_after_the_time(self):
+        events = [{"kind": "code", "chan": 1, "time_ns": 5, "code": 9},
+                  {"kind": "code", "chan": 1, "time_ns": 20, "code": 128},
+                  {"kind": "raw", "chan": 1, "time_ns": 21, "raw": 140},
+                  {"kind": "code", "chan": 1, "time_ns": 30, "code": 127},
+                  {"kind": "code", "chan": 10, "time_ns": 40, "code": 0}]
+        codes = first_by_cell(events, "code", 10)
+        self.assertEqual({k: e["code"] for k, e in codes.items()}, {1: 128, 10: 0})
+        self.assertEqual(first_by_cell(events, "raw", 10)[1]["raw"], 140)
 
 
 if __name__ == "__main__":

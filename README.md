@@ -123,7 +123,8 @@ of the nine, the settling and bend of the ramp, and the comparator's delay and
 offset. The latch keeps integrating the preamp for about 10 ns after its clock
 edge, so the short ramps are clocked at nine phases to find that aperture. The
 comparator's input also loads the ramp by the level it is compared with (up to
-4.7 % per volt at ff_hot), so a ramp of in[1] at 0.5 V is measured too. After
+4.7 % per volt at ff_hot in the capture's block runs of the CI of fb32cab,
+schematic ramp and comparator), so a ramp of in[1] at 0.5 V is measured too. After
 the model's calibration, full ramps are run at every trim code that it leaned
 on (the committed trim, its neighbours and any search step within 3 counts of
 256), and the model calibrates again with those slopes.
