@@ -4,9 +4,9 @@ modramp capture after the controller's own calibration on the transistors
 * the first 8 us at tt the raw counts matched a run without them.
 .options klu bypass=1
 
-* pd rises after the longest plausible calibration, 3784 cycles from cal
+* pd rises after the longest plausible calibration, 3866 cycles from cal
 .param all_rails=0
-.param t_pd=76.5u t_release=77.5u
+.param t_pd=78.5u t_release=79.5u
 .param t_stop={t_release + 22u + all_rails*55u}
 .csparam t_pd={t_pd}
 .csparam t_release={t_release}

@@ -446,3 +446,18 @@ Routing violations at the core edge
    ports rst_n, code[0] and code[5] and the power grid's via stacks at the
    right edge [flow/run.sh, first run]. A 4 um core margin routed clean in 5
    iterations.
+
+Controller (mr_ctrl)
+--------------------
+
+Offset from reads without their own track
+   ref_lo read 1 in the capture at tt and ff_hot [capture, CI of fb32cab],
+   because the last three of the four offset reads followed the first
+   without tracking, and each read leaves the cell about 0.6 mV low. Each
+   offset read now follows its own T_TRACK and sample, which adds 78 cycles
+   (1.56 us) to every calibration. With tests/cases/model_logic.txt and
+   read_kick set to -0.6 mV, the old controller committed offset 12 and the
+   capture read ref_lo 1, and the new one commits 13 and reads 0
+   [model/mr_bench.sv, mode cal]. The logic bench checks that every ref_lo
+   read of a calibration is the first after a sample that followed at least
+   T_TRACK cycles of tracking.

@@ -114,7 +114,8 @@ module mr_model (
                - 0.5 * ramp_bend * slope * slope * t * t;
     endfunction
 
-    // sampling
+    // Every fall of wr samples all twelve cells again, which also clears what
+    // earlier reads left on them.
     real held [CELLS];
     real held_at [CELLS];
 

@@ -9,7 +9,7 @@
 
 module mr_ctrl #(
     parameter int T_WAKE   = 50,   // track after every start, from power-down or not
-    parameter int T_TRACK  = 25,   // re-track between calibration steps
+    parameter int T_TRACK  = 25,   // track before each calibration sample
     parameter int T_PRE    = 5,
     parameter int T_SETTLE = 15,
     parameter int N_MAX    = 300
@@ -274,10 +274,17 @@ module mr_ctrl #(
                                     end
                                 end
                                 OFFSET_LO: begin
-                                    // ref_lo is read again without re-tracking, because the bus is precharged to its level
-                                    chan  <= lo_reads == 3'd4 ? CHAN_HI : CHAN_LO;
-                                    if (lo_reads == 3'd4) phase <= CHECK_HI;
-                                    state <= PRECHARGE;
+                                    // Each ref_lo read is a first read after its own track and sample, as
+                                    // in a capture, because a read leaves the cell about 0.6 mV from its
+                                    // sampled level. ref_hi is still unread since the last sample.
+                                    if (lo_reads == 3'd4) begin
+                                        chan  <= CHAN_HI;
+                                        phase <= CHECK_HI;
+                                        state <= PRECHARGE;
+                                    end else begin
+                                        timer <= 9'(T_TRACK - 1);
+                                        state <= TRACK;
+                                    end
                                 end
                                 default: begin
                                     calibrating <= 1'b0;

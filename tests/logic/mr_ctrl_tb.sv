@@ -5,6 +5,8 @@
 module mr_ctrl_tb;
 
     localparam int T_WAKE    = 50;
+    localparam int T_TRACK   = 25;
+    localparam int FIRST_OFFSET_RAMP = 16;   // 16 search ramps come first
     localparam int N_MAX     = 300;
     localparam int CAL_LIMIT = 4000;   // 80 us at 50 MHz
     localparam real T_CLK    = 20e-9;
@@ -194,6 +196,14 @@ module mr_ctrl_tb;
     int   wr_high    = 0;
     int   wake_checks = 0;
 
+    // Every ref_lo read of a calibration, in the search and for the offset, must be
+    // the first read after a sample that followed T_TRACK cycles of tracking.
+    logic in_cal      = 1'b0;
+    logic ramp_before = 1'b0;
+    int   last_track  = 0;
+    int   reads_since_sample = 0;
+    int   offset_reads = 0;
+
     always @(negedge clk) begin : protocol
         if (monitor_on && rst_n === 1'b1) begin
             check(!$isunknown(outputs), "unknown output");
@@ -210,11 +220,30 @@ module mr_ctrl_tb;
                     check(wr_high >= T_WAKE, $sformatf("wr high %0d cycles before sampling", wr_high));
                     wake_checks++;
                 end
+                if (wr_before) begin
+                    last_track = wr_high;
+                    reads_since_sample = 0;
+                end
                 wr_high = 0;
             end
+
+            if (!busy) in_cal = 1'b0;
+            if (ramp_go && !ramp_before) begin
+                if (in_cal && rd[10]) begin
+                    check(reads_since_sample == 0,
+                          $sformatf("ref_lo on ramp %0d of a calibration follows another read without a sample",
+                                    ramps - cal_ramp0 - 1));
+                    check(last_track >= T_TRACK,
+                          $sformatf("ref_lo on ramp %0d of a calibration follows %0d cycles of tracking",
+                                    ramps - cal_ramp0 - 1, last_track));
+                    if (ramps - cal_ramp0 > FIRST_OFFSET_RAMP) offset_reads++;
+                end
+                reads_since_sample++;
+            end
         end
-        pd_before = pd;
-        wr_before = wr;
+        pd_before   = pd;
+        wr_before   = wr;
+        ramp_before = ramp_go;
     end
 
     // stimulus moves 4 ns after a rising edge
@@ -228,6 +257,7 @@ module mr_ctrl_tb;
         cal = 1'b1;
         tick(1);
         cal = 1'b0;
+        in_cal = 1'b1;
     endtask
 
     task automatic pulse_capture(input logic [11:0] mask);
@@ -328,8 +358,9 @@ module mr_ctrl_tb;
         want[11] = 256;
     endtask
 
-    // pd during a calibration, at a given ramp and cycle into it
-    task automatic abort_cal(input int ramp, input int delay, input int index, input string name);
+    // pd during a calibration, at a given ramp and cycle into it, while reading or tracking
+    task automatic abort_cal(input int ramp, input int delay, input int index, input logic tracking,
+                             input string name);
         int cycles;
         int first;
         cycles = 0;
@@ -342,6 +373,8 @@ module mr_ctrl_tb;
         check(rd[index] === 1'b1, $sformatf("ramp %0d does not read cell %0d", ramp, index));
         tick(delay);
         check(busy && !cal_done, "calibration not running at the abort");
+        check(wr === tracking && (rd == 0) === tracking,
+              $sformatf("abort expected while %s", tracking ? "tracking" : "reading"));
 
         pd = 1'b1;
         tick(2);
@@ -463,15 +496,26 @@ module mr_ctrl_tb;
         cal_and_expect(8'h5a, 9, 1'b0, 1'b1);
         finish_case("cal_span_window_fail");
 
+        // Each read leaves ref_lo a count lower. Reads without their own track would
+        // see 12, 11, 10 and 9 and commit offset 11 with trim 91.
+        set_model(102400, 256, 12);
+        model.read_kick = held_for(read_level(model.held_level(10, model.vin[10])) - ramp_step(scale_trim))
+                          - model.held_level(10, model.vin[10]);
+        offset_reads = 0;
+        cal_and_expect(8'h90, 12, 1'b1, 1'b0);
+        check(offset_reads == 4, $sformatf("%0d offset reads checked, expected 4", offset_reads));
+        finish_case("cal_offset_first_reads");
+
         // pd in each search step, the offset reads and the final check
         set_model(102400, 256, 12);
         cal_and_expect(8'h90, 12, 1'b1, 1'b0);
         set_model(42200, 64, 12);
         for (int step = 0; step < 8; step++)
-            abort_cal(2 * step + 1, step % 2 ? 3 : 20, 11, $sformatf("pd_abort_bit%0d", 7 - step));
-        abort_cal(16, 10, 10, "pd_abort_offset_first");
-        abort_cal(18, 10, 10, "pd_abort_offset_third");
-        abort_cal(20, 10, 11, "pd_abort_final_check");
+            abort_cal(2 * step + 1, step % 2 ? 3 : 20, 11, 1'b0, $sformatf("pd_abort_bit%0d", 7 - step));
+        abort_cal(16, 10, 10, 1'b0, "pd_abort_offset_first");
+        abort_cal(17, 20, 10, 1'b1, "pd_abort_offset_track");
+        abort_cal(18, 10, 10, 1'b0, "pd_abort_offset_third");
+        abort_cal(20, 10, 11, 1'b0, "pd_abort_final_check");
 
         cal_and_expect(8'h65, 12, 1'b1, 1'b0);
         finish_case("cal_after_aborts");
@@ -548,6 +592,26 @@ module mr_ctrl_tb;
         expect_codes(8'h5a, 9, 1'b0, 1'b1);
         set_model(102400, 256, 12);
         finish_case("cal_fail_over_last_step");
+
+        // Longest calibration: ref_lo at 32 and every search step's ref_hi silent until
+        // N_MAX. Every bit is kept and the last step is over range, so it must fail,
+        // but within the time limit.
+        set_model(102400, 256, 32);
+        load_codes(8'h5a, 8'd9);
+        pulse_cal();
+        cycles = 1;
+        while (busy && cycles < 6000) begin
+            if (rd[11] && ramps - cal_ramp0 <= 16) force model.cmp = 1'b0;
+            else release model.cmp;
+            tick(1);
+            cycles++;
+        end
+        release model.cmp;
+        check(!busy, "still busy after 6000 cycles");
+        expect_codes(8'h5a, 9, 1'b0, 1'b1);
+        check(cycles <= CAL_LIMIT, $sformatf("calibration took %0d cycles", cycles));
+        $display("    calibration %0d cycles", cycles);
+        finish_case("cal_time_longest");
 
         // back-to-back captures
         set_model(102400, 256, 12);

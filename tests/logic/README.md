@@ -3,7 +3,11 @@
 mr_ctrl_tb.sv runs mr_ctrl inside the real-number model of the analog path
 (model/mr_model.sv) and checks every calibration result, code and flag that a
 case must leave, together with the protocol on every cycle (one read switch at a
-time, no activity in power-down, 50 cycles of tracking before each sample).
+time, no activity in power-down, 50 cycles of tracking before each sample of a
+capture). In every calibration each read of ref_lo, in the search and for the
+offset, must be the first read after a sample that followed at least T_TRACK =
+25 cycles of tracking, since a read leaves the cell about 0.6 mV away from its
+sampled level and a capture makes a first read.
 mr_ctrl_reset_tb.sv is the reset test. `tests/logic/run` compiles both with
 `iverilog -g2012 -Wall`, runs them, checks that Yosys synthesises mr_ctrl
 without latches, and prints
@@ -56,8 +60,10 @@ a count inside the wanted code. For example k = 130560 and g = 256 give a span o
 | cal_offset_rounding | ref_lo moves one count for the last two offset reads, offset rounds up |
 | cal_span_window_pass | final span 253 and 259 are accepted, with the step towards 256 |
 | cal_span_window_fail | final span 252 and 260 are refused, old codes kept |
+| cal_offset_first_reads | each read leaves ref_lo a count lower, and the four offset reads still give the fresh count (12, not 11) |
 | pd_abort_bit7 to pd_abort_bit0 | pd in each search step, codes kept, requests in power-down ignored |
 | pd_abort_offset_first, pd_abort_offset_third, pd_abort_final_check | pd in the offset reads and the final check |
+| pd_abort_offset_track | pd while the cells track before the third offset read |
 | cal_after_aborts | a full calibration after the aborts |
 | cal_load_ignored_while_busy | cal_load during a count and during a calibration |
 | recal_7f_to_fe | recalibration from 0x7f to a correct 0xfe |
@@ -66,6 +72,7 @@ a count inside the wanted code. For example k = 130560 and g = 256 give a span o
 | cal_fail_span | no trim gives a span within 256 ± 3 |
 | cal_fail_offset_low, cal_fail_offset_high | offsets 3 and 33 are refused |
 | cal_fail_over_last_step | comparator silent in the last step's ref_hi conversion only |
+| cal_time_longest | ref_lo at 32 and every search step's ref_hi over range, refused within 4000 cycles |
 | back_to_back_wake | four captures in a row, codes, order and tracking time |
 | pd_during_capture | pd in the third of ten conversions, capture and cal_load in power-down |
 | synth_no_latches | Yosys synthesis with no latch and no logic loop |
