@@ -1,4 +1,4 @@
-modramp comparator offset, delay and current at three buffer levels
+modramp comparator offset, delay, current and load on the ramp at three buffer levels
 
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
@@ -10,21 +10,21 @@ xbias pd ib1 ib2 ib3 vdd 0 mr_bias
 * clock, falling edges at 10.05 ns + k x 20 ns
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 
-* ramp, 97 V/ms from 0.12 V at 1 us, into the ramp capacitor
+* ramp, 97 V/ms from 0.12 V at 1 us, into a ramp capacitor of 4 pF
 vramp ramp_src 0 pwl(0 0.12 1u 0.12 7.6u 0.7602)
 rramp ramp_src inp 1k
-cramp inp 0 4p
+xcramp inp 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
 
 * buffer levels, each held on the 2 pF of vbuf
 vinn1 inn1_src 0 0.2
 rinn1 inn1_src inn1 1k
-cinn1 inn1 0 2p
+xcinn1 inn1 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 vinn2 inn2_src 0 0.45
 rinn2 inn2_src inn2 1k
-cinn2 inn2 0 2p
+xcinn2 inn2 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 vinn3 inn3_src 0 0.7
 rinn3 inn3_src inn3 1k
-cinn3 inn3 0 2p
+xcinn3 inn3 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 
 vsup1 vdd vdd1 0
 rclk1 clk_src clk1 1k
@@ -43,7 +43,7 @@ cout3 out3 0 5f
 vstep vstep 0 {vdd - away*0.15}
 xbias_step pd ib4 ib5 ib6 vstep 0 mr_bias
 rramp2 ramp_src inp2 1k
-cramp2 inp2 0 4p
+xcramp2 inp2 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
 rclk4 clk_src clk4 1k
 x4 inp2 inn1 clk4 out4 ib4 pd vstep 0 mr_comp
 cout4 out4 0 5f
@@ -51,10 +51,46 @@ rclk5 clk_src clk5 1k
 x5 inp2 inn3 clk5 out5 ib5 pd vstep 0 mr_comp
 cout5 out5 0 5f
 
+* Two ramps as mr_ramp makes them, 0.37 uA from a cascoded PMOS source into
+* the MIM Cr, released from 0.15 V at 1 us. One is compared at 0.45 V and the
+* other at 0.70 V, each on a buffer level of its own.
+iref rb 0 0.37u
+xpref rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+vcas cas_src 0 {vdd - 1.1}
+rcas cas_src cas 1k
+vstart start_src 0 0.15
+rstart start_src start 1k
+vgo go_src 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+rgo go_src go 1k
+xbias_load pd ib7 ib8 ib9 vdd 0 mr_bias
+
+xpo_lo k_lo rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpc_lo ramp_lo cas k_lo vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs_lo ramp_lo go start 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr_lo ramp_lo 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
+vinn_lo inn_lo_src 0 0.45
+rinn_lo inn_lo_src inn_lo 1k
+xcinn_lo inn_lo 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+rclk_lo clk_src clk_lo 1k
+x_lo ramp_lo inn_lo clk_lo out_lo ib7 pd vdd 0 mr_comp
+cout_lo out_lo 0 5f
+
+xpo_hi k_hi rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpc_hi ramp_hi cas k_hi vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs_hi ramp_hi go start 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr_hi ramp_hi 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
+vinn_hi inn_hi_src 0 0.7
+rinn_hi inn_hi_src inn_hi 1k
+xcinn_hi inn_hi 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+rclk_hi clk_src clk_hi 1k
+x_hi ramp_hi inn_hi clk_hi out_hi ib8 pd vdd 0 mr_comp
+cout_hi out_hi 0 5f
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn1) v(inn2) v(inn3) v(out1) v(out2) v(out3) i(vsup1)
 save v(x1.da) v(x1.db) v(x3.da) v(x3.db) v(x4.da) v(x4.db) v(x5.da) v(x5.db)
+save v(ramp_lo) v(ramp_hi) v(inn_lo) v(inn_hi)
 tran 1n 7.5u
 
 * The decision is taken at the last falling clock edge before out rises. The
@@ -103,5 +139,28 @@ meas tran kmax max v(inn2) from=3u to=3.1u
 meas tran kmin min v(inn2) from=3u to=3.1u
 let kick_mv = (kmax - kmin) * 1e3
 echo "kick_mv = $&kick_mv"
+
+* Load on the ramp: least-squares slopes of both ramps from 300 ns after the
+* release to 300 ns before the lower one crosses its level, as the block runs
+* fit them, and the change of slope per volt of compared level.
+let release = 1e-6
+meas tran cross_lo when v(ramp_lo)=v(inn_lo) rise=1 td=1u
+meas tran level_lo find v(inn_lo) at=cross_lo
+meas tran level_hi find v(inn_hi) at=cross_lo
+let fit_from = release + 300e-9
+let fit_to = cross_lo - 300e-9
+let fit_mid = (fit_from + fit_to) / 2
+let fit_span = fit_to - fit_from
+let moment_lo = (time - fit_mid) * v(ramp_lo)
+let moment_hi = (time - fit_mid) * v(ramp_hi)
+meas tran sum_lo integ moment_lo from=$&fit_from to=$&fit_to
+meas tran sum_hi integ moment_hi from=$&fit_from to=$&fit_to
+let slope_lo = 12 * sum_lo / fit_span^3
+let slope_hi = 12 * sum_hi / fit_span^3
+let load_pct_per_v = abs((slope_lo / slope_hi - 1) / (level_hi - level_lo)) * 100
+if fit_span > 1e-6
+  echo "load_pct_per_v = $&load_pct_per_v"
+end
+rusage tranpoints
 .endc
 .end

@@ -461,3 +461,37 @@ Offset from reads without their own track
    [model/mr_bench.sv, mode cal]. The logic bench checks that every ref_lo
    read of a calibration is the first after a sample that followed at least
    T_TRACK cycles of tracking.
+
+Comparator (mr_comp)
+--------------------
+
+Ramp loaded by the compared level
+   The comp bench's new load figure read 0.71, 1.10 and 4.13 %/V at tt,
+   ss_cold and ff_hot with the pair's gate on the ramp [scratch copy of the
+   comp bench on the old mr_comp, each corner]. The 40/0.5 pair steers its
+   current over about 200 mV around the crossing, so the ramp-side gate
+   charge followed inn well below the decision, and at ff_hot the 130 uA
+   tail left the ramp-side device in triode up to about 0.6 V. A matched
+   follower and diode shifter now drive each gate of the pair at constant
+   current, and the figure reads 0, 0 and 0.0002 %/V [comp, each corner].
+
+Shifter sinks out of headroom
+   With 8/2 sinks under the diode shifters, decision_vdda_lsb rose from
+   0.005 to 0.019 at ff_hot [scratch copy of the comp bench, ff_hot], because
+   at 0.2 V the sinks sat at the edge of saturation and their current moved
+   with vdda. 16/2 sinks read 0.002.
+
+Noise of the followers
+   The first cut with the shifters read input_noise 0.267 LSB at tt and
+   0.311 at ff_hot [noise, tt and ff_hot], with 580 uV of preamp noise at tt
+   against 96 before. A sink's noise current passes through the diode and
+   the follower in series, so it reaches the pair twice. A 2 pF MIM on each
+   shifted node, with larger preamp MIMs, cut the preamp noise by more than
+   half, but its lag of about 35 ns followed the bias current and
+   decision_vdda_lsb read 0.059 at tt and 0.101 at ss_cold
+   [scratch copy of the comp bench]. The preamp's own pole was lowered
+   instead, to about 13 MHz with 34/34 MIMs and 1/16 loads, and the row reads
+   0.180, 0.148 and 0.211 LSB [noise, each corner]. Doubling the follower
+   and sink currents at the expense of the tail, or sinks at a higher
+   overdrive, took only 10 to 18 % more off the preamp noise in a scratch
+   noise deck and were not kept.
