@@ -10,7 +10,7 @@ LAYOUT := build/layout/mr_core.gds build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all build netlists rtl layout capture transistor-cal test logic-test script-test signoff-run crossings clean
+.PHONY: all build netlists rtl layout capture transistor-cal drift-sweep test logic-test script-test signoff-run crossings clean
 
 all: build capture
 
@@ -45,8 +45,8 @@ $(COSIM): rtl/mr_ctrl_cosim.sv rtl/mr_ctrl.sv
 # the model's calibration from block runs, then a capture of all ten rails at typical
 capture: build
 	rm -rf build/capture
-	signoff sim signoff/modramp.toml capture_rails --corner tt --out build/capture
-	@grep -h '^code_\|^err_' build/capture/spec/capture_rails/tt/command.log
+	signoff sim signoff/modramp.toml capture --corner tt --samples 0 --out build/capture
+	@grep -h '^code_\|^err_' build/capture/spec/capture/tt/command.log
 
 # the controller's own calibration on the transistors, then all ten rails; about
 # 100 us of transient, so outside CI. Other rows of the limits file have no bench there.
@@ -54,6 +54,14 @@ transistor-cal: build
 	rm -rf build/transistor_cal
 	-signoff sim transistor_cal/transistor_cal.toml capture --corner tt --samples 0 --at all_rails=1 --out build/transistor_cal
 	@grep -H '^code_' build/transistor_cal/spec/capture/*/post.log
+
+# calibrated at 27 C, then captured at five temperatures across the range with the
+# references through 10 kOhm and 100 pF; outside CI, recorded in doc/datasheet.rst
+DRIFT_TEMPS := -40,-10,27,55,85
+drift-sweep: build
+	rm -rf build/drift_sweep
+	-signoff sim signoff/modramp.toml capture_drift --corner tt --at capture_temp=$(DRIFT_TEMPS) -j $(JOBS) --out build/drift_sweep
+	@grep -H '^capture_temp_c\|^err_\|^code_' build/drift_sweep/spec/capture_drift/*/command.log
 
 logic-test:
 	tests/logic/run

@@ -2,6 +2,7 @@
 """Draws the datasheet's plots from signoff run folders."""
 
 import argparse
+import glob
 import os
 import sys
 
@@ -10,13 +11,16 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CENTRE, FULL_SCALE, HALF_RANGE, MeasureError, cubic_fit, evaluate,  # noqa: E402
-                     ideal_code, parse_integer, parse_number, read_pairs, read_text, read_wrdata)
+                     ideal_code, parse_integer, parse_number, read_figures, read_pairs, read_text,
+                     read_wrdata)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 LEVELS = {"020": 0.2, "045": 0.45, "070": 0.70}
 LEVEL_COLOURS = {"020": "tab:purple", "045": "tab:orange", "070": "tab:cyan"}
+DRIFT_CELLS = {"code_0": 0.8, "code_1": 0.5, "code_10": 0.2}
+DRIFT_COLOURS = {"code_0": "tab:red", "code_1": "tab:green", "code_10": "tab:blue"}
 NOMINAL_SLOPE = 97.3e3
 TRIM_CODES = 256
 SWEEP_STEPS = 4
@@ -92,6 +96,22 @@ def read_loop(path):
 
 
 # figures
+
+def read_drift(folder):
+    """(temperature, {cell: signed code error}) of each capture of a drift sweep, by temperature."""
+    logs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
+    if not logs:
+        raise MeasureError(f"no drift captures in {folder}")
+    points = []
+    for path in logs:
+        figures = read_figures(path, ["capture_temp_c", *DRIFT_CELLS])
+        points.append((figures["capture_temp_c"],
+                       {name: figures[name] - ideal_code(volts) for name, volts in DRIFT_CELLS.items()}))
+    temperatures = [temp for temp, _ in points]
+    if len(set(temperatures)) != len(temperatures):
+        raise MeasureError(f"{folder}: two captures at one temperature")
+    return sorted(points, key=lambda point: point[0])
+
 
 def code_errors(levels, codes):
     """Code minus the ideal (V - 0.2 V) / LSB of each conversion, in LSB."""
@@ -238,15 +258,36 @@ def draw_buffer_loop(plt, folders, into):
     plt.close(fig)
 
 
+def draw_drift(plt, folder, into):
+    points = read_drift(folder)
+    fig, axes = figure(plt, "Code error against temperature, calibrated at 27 C (capture_drift, tt)")
+    temperatures = [temp for temp, _ in points]
+    for name, volts in DRIFT_CELLS.items():
+        axes.plot(temperatures, [errors[name] for _, errors in points], "o-", color=DRIFT_COLOURS[name],
+                  linewidth=1, markersize=3, label=f"{volts:.1f} V")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlabel("temperature of the capture (C)", fontsize=8)
+    axes.set_ylabel("code error (LSB)", fontsize=8)
+    axes.set_ylim(-2, 2)
+    axes.legend(fontsize=7)
+    style(axes)
+    fig.savefig(os.path.join(into, "code_drift.png"))
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots into doc/.")
     parser.add_argument("folders", nargs="*", default=[os.path.join(ROOT, "build", "signoff", "modramp", "spec")],
                         help="folders holding BENCH/CORNER run folders, searched in order")
     parser.add_argument("--into", default=HERE, help="folder for the PNG files")
+    parser.add_argument("--drift", help="capture_drift folder of a drift sweep (make drift-sweep)")
     args = parser.parse_args(argv)
 
     plt = pyplot()
     try:
+        if args.drift:
+            draw_drift(plt, args.drift, args.into)
+            return 0
         for draw in (draw_code_error, draw_nonlinearity, draw_ramp_slope, draw_buffer_loop):
             draw(plt, args.folders, args.into)
     except MeasureError as error:

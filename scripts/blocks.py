@@ -182,6 +182,17 @@ def superposed_slopes(base_slope, ratio):
     return slopes
 
 
+def step_spread(slopes):
+    """Smallest and largest step between adjacent trim codes, over the mean step."""
+    steps = numpy.diff(numpy.asarray(slopes, dtype=float))
+    if len(steps) < 2:
+        raise MeasureError("trim steps: fewer than three codes")
+    mean = (slopes[-1] - slopes[0]) / len(steps)
+    if mean <= 0:
+        raise MeasureError("trim steps: the slope does not rise over the range")
+    return float(steps.min() / mean), float(steps.max() / mean)
+
+
 def latch_aperture(bounds, step=0.05e-9):
     """The latch's sampling delay after its edge that agrees with the most decisions,
     each given as the interval that it allows; the middle of the best run of delays,
@@ -382,6 +393,10 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         "latch_misses": misses,
         "buffer_offset_lo_uv": (vbuf_read[REF_LO] - bus_read[REF_LO]) * 1e6,
         "trim_reversals": sum(1 for code in range(255) if slopes[code + 1] <= slopes[code]),
+        "trim_step_min": step_spread(slopes)[0],
+        "trim_step_max": step_spread(slopes)[1],
+        "trim_range_low": slopes[0] / base_slope,
+        "trim_range_high": slopes[255] / base_slope,
         "block_tranpoints": read_time_points(os.path.join(folder, "blocks.log")),
     }
     return parameters, figures

@@ -38,10 +38,9 @@ def main():
     except (DeckError, MeasureError, OSError) as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1
-    figures = {
-        "trim_reversals": block_figures["trim_reversals"],
-        "block_tranpoints": block_figures["block_tranpoints"],
-    }
+    figures = {name: block_figures[name] for name in
+               ("trim_reversals", "trim_step_min", "trim_step_max", "trim_range_low",
+                "trim_range_high", "block_tranpoints")}
 
     # A calibration or sweep that fails leaves its figures unprinted, so that their
     # rows fail, while the block runs' own figures still stand.

@@ -1,7 +1,10 @@
 """Capture bench: block runs, the model's calibration, then the transistors with those codes.
 
-Usage: capture_bench.py [--rails] [--step]. --rails converts all ten rails, --step
-steps both supplies by 150 mV in power-down, after the codes are loaded."""
+Usage: capture_bench.py [--rails | --rails-at CORNER | --step | --drift]. --rails converts all
+ten rails, and so does --rails-at at that corner without a mismatch sample; --step
+steps both supplies by 150 mV in power-down, after the codes are loaded, and --drift
+captures at the other end of the temperature range, with both references through the
+largest source impedance of the datasheet."""
 
 import argparse
 import os
@@ -9,17 +12,21 @@ import subprocess
 import sys
 
 import blocks
-from measure import (LSB, MeasureError, average, code_error_lsb, crossing_time, read_events,
-                     read_time_points, read_wrdata, ramp_wake_error_pct, settle_time, value_at,
-                     worst)
+from measure import (LSB, MeasureError, analysis_temperatures, average, code_error_lsb,
+                     crossing_time, pin_charge, read_events, read_time_points, read_wrdata,
+                     ramp_wake_error_pct, settle_time, value_at, worst)
 from schedule import CAPTURE_NS, RELEASE_NS
-from top_deck import (CAPTURE_INPUTS, CLOCK_NS, CONTROLS, ROOT, DeckError, control_resistors, prologue,
-                      run_ngspice, sources, storage_node, top_instance)
+from top_deck import (CAPTURE_INPUTS, CLOCK_NS, CONTROLS, REFERENCE_SOURCE, ROOT, DeckError,
+                      control_resistors, prologue, run_ngspice, sources, storage_node, top_instance,
+                      use_reference_source)
 
 REF_LO, REF_HI = 10, 11
 CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": REF_LO}
 COMPARED = (0, 1, REF_LO, REF_HI)
 STEP_V = 0.15
+
+# largest source impedance of each reference pin, with its decoupling
+DRIFT_SOURCE = (10e3, 100e-12)
 TIMEOUT_S = 100 * 60
 
 
@@ -100,7 +107,12 @@ def bit_sources(name, code, width=8):
                      for bit in range(width)) + "\n"
 
 
-def capture_deck(folder, trim, offset, chan_en, stop_ns, step):
+def drift_temperature(corner_temp):
+    """The other end of the range: 85 C, or -40 C from a corner at 85 C."""
+    return -40.0 if corner_temp >= 85 else 85.0
+
+
+def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None):
     """The macro with its controller in d_cosim, codes loaded in power-down."""
     vdda, vccd = "{vdd}", "{vddd}"
     if step:
@@ -129,7 +141,7 @@ def capture_deck(folder, trim, offset, chan_en, stop_ns, step):
                        + [f"offset{bit}" for bit in reversed(range(8))])
     driven = " ".join(f"d_{name}" for name in CONTROLS)
     driven_nodes = " ".join(f"{name}_o" for name in CONTROLS)
-    probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "i(vdda)",
+    probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)", "v(vref_hi)", "i(vdda)",
                "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]"]
               + [f"v({storage_node(k)})" for k in range(10)])
     saved = " ".join(probes)
@@ -159,6 +171,7 @@ adac [{driven}] [{driven_nodes}] dac
 .control
 set num_threads=1
 save {saved}
+{"" if temp is None else f"option temp={temp:g}"}
 tran 0.5n {stop_ns:.1f}n 0 5n
 rusage tranpoints traniter trantime
 let ibias = @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
@@ -192,7 +205,8 @@ def first_by_cell(events, kind, after_ns):
 
 def capture_figures(folder, events, trim, offset, chan_en):
     data = read_wrdata(os.path.join(folder, "capture.txt"),
-                       ["time", "v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "i(vdda)", "ibias"]
+                       ["time", "v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)",
+                        "v(vref_hi)", "i(vdda)", "ibias"]
                        + [f"v({storage_node(k)})" for k in range(10)])
     time = data["time"]
     release = RELEASE_NS * 1e-9
@@ -222,6 +236,14 @@ def capture_figures(folder, events, trim, offset, chan_en):
                                    for e in codes.values()))
     figures["pedestal_mv"] = (held[1] - CAPTURE_INPUTS[1]) * 1e3
 
+    # charge that each reference pin takes per conversion, from the sample to the last reset
+    t_last = max(e["time_ns"] for e in codes.values()) * 1e-9 + 200e-9
+    for name, cell in (("ref_lo", REF_LO), ("ref_hi", REF_HI)):
+        charge = pin_charge(time, data[f"v(v{name})"], CAPTURE_INPUTS[cell],
+                            REFERENCE_SOURCE["resistance"], REFERENCE_SOURCE["decoupling"],
+                            samples[0] * 1e-9, t_last)
+        figures[f"{name}_charge_pc"] = charge / len(codes) * 1e12
+
     # bias within 5% of its final value
     figures["bias_up_us"] = settle_time(time, data["ibias"], release, release + 3e-6,
                                         release + 4e-6, 0.05) * 1e6
@@ -247,15 +269,31 @@ def capture_figures(folder, events, trim, offset, chan_en):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rails", action="store_true")
+    parser.add_argument("--rails-at")
     parser.add_argument("--step", action="store_true")
+    parser.add_argument("--drift", action="store_true")
     options = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("capture: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    chan_en = 0xfff if options.rails else 0xc03
+    rails = options.rails or (options.rails_at is not None
+                              and os.environ.get("SIGNOFF_CORNER") == options.rails_at
+                              and not os.environ.get("SIGNOFF_SEED"))
+    chan_en = 0xfff if rails else 0xc03
     # the last code arrives 16.6 us after the release, 42.6 us with all rails
-    stop_ns = RELEASE_NS + (45e3 if options.rails else 18e3)
+    stop_ns = RELEASE_NS + (45e3 if rails else 18e3)
+
+    temp = None
+    if options.drift:
+        use_reference_source(*DRIFT_SOURCE)
+        if "SIGNOFF_TEMP" not in os.environ:
+            print("capture: SIGNOFF_TEMP is not set", file=sys.stderr)
+            return 1
+        temp = drift_temperature(float(os.environ["SIGNOFF_TEMP"]))
+        # a sweep outside CI sets the capture's temperature itself
+        if os.environ.get("SIGNOFF_CAPTURE_TEMP"):
+            temp = float(os.environ["SIGNOFF_CAPTURE_TEMP"])
 
     try:
         parameters, block_figures = blocks.run(folder, TIMEOUT_S)
@@ -265,12 +303,17 @@ def main():
             raise BenchError("the model's calibration failed (cal_fail)")
         trim, offset = int(model["trim"]), int(model["offset"])
 
-        deck = capture_deck(folder, trim, offset, chan_en, stop_ns, options.step)
+        deck = capture_deck(folder, trim, offset, chan_en, stop_ns, options.step, temp)
         run_ngspice(deck, os.path.join(folder, "capture.log"), TIMEOUT_S)
+        ran_at = analysis_temperatures(os.path.join(folder, "capture.log"))[-1]
+        if temp is not None and abs(ran_at - temp) > 1e-6:
+            raise BenchError(f"the capture ran at {ran_at:g} C, not at {temp:g} C")
         events = read_events(os.path.join(folder, "cosim_events.txt"))
         figures, codes, raws = capture_figures(folder, events, trim, offset, chan_en)
-        figures["draw_match_uv"] = abs(figures["buffer_offset_lo_uv"]
-                                       - block_figures["buffer_offset_lo_uv"])
+        figures["capture_temp_c"] = ran_at
+        if not options.drift:
+            figures["draw_match_uv"] = abs(figures["buffer_offset_lo_uv"]
+                                           - block_figures["buffer_offset_lo_uv"])
 
         # the model's capture beside the transistors'
         release_model = next(e["time_ns"] for e in model_events if e["kind"] == "release")

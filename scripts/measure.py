@@ -325,6 +325,25 @@ def read_time_points(path):
     return parse_integer(counts[-1], f"{path}: Transient timepoints")
 
 
+def analysis_temperatures(path):
+    """Temperatures of the analyses in an ngspice log, from its 'Doing analysis at TEMP' lines."""
+    found = re.findall(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)", read_text(path), re.M)
+    if not found:
+        raise MeasureError(f"{path}: no 'Doing analysis at TEMP' line")
+    return [parse_number(text, f"{path}: analysis temperature") for text in found]
+
+
+def pin_charge(time, pin, source_v, resistance, decoupling, t_from, t_to):
+    """Charge that a pin draws from its source between two times: the current through
+    the source resistance, plus what the decoupling capacitor gave up."""
+    if resistance <= 0:
+        raise MeasureError(f"pin charge: resistance {resistance:g}")
+    t, v = window(time, pin, t_from, t_to)
+    drop = source_v - v
+    through = float(numpy.sum(0.5 * (drop[1:] + drop[:-1]) * numpy.diff(t))) / resistance
+    return through + decoupling * (float(v[0]) - float(v[-1]))
+
+
 def read_pairs(path):
     """(applied, read) per cell from the linearity bench's table, in cell order."""
     lines = [line.split() for line in read_text(path).splitlines() if line.strip()]

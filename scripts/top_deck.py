@@ -83,6 +83,15 @@ def storage_node(cell):
     return f"xtop.xcore.xc{cell}_s" if core_is_drawn() else f"xtop.xcore.xc{cell}.s"
 
 
+# Reference pins as the system drives them: series resistance and decoupling at the
+# pin (none, or the largest source impedance that the datasheet allows).
+REFERENCE_SOURCE = {"resistance": 1e3, "decoupling": 0.0}
+
+
+def use_reference_source(resistance, decoupling):
+    REFERENCE_SOURCE.update(resistance=resistance, decoupling=decoupling)
+
+
 def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True):
     """Supplies, and the rails, references and clock through their source impedance."""
     if len(inputs) != 12:
@@ -91,7 +100,12 @@ def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True):
     lines = [f"vdda vdda 0 {vdda}", f"vccd vccd 0 {vccd}", ""]
     for name, level in zip(names, inputs):
         lines.append(f"v_{name} {name}_src 0 {level}")
-        lines.append(f"r_{name} {name}_src {name} 1k")
+        if name.startswith("vref"):
+            lines.append(f"r_{name} {name}_src {name} {REFERENCE_SOURCE['resistance']:g}")
+            if REFERENCE_SOURCE["decoupling"]:
+                lines.append(f"c_{name} {name} 0 {REFERENCE_SOURCE['decoupling']:g}")
+        else:
+            lines.append(f"r_{name} {name}_src {name} 1k")
     wave = clock if isinstance(clock, str) else "pulse(0 {vddd} 5n 100p 100p 9.9n 20n)" if clock else "0"
     lines += ["", f"vclk clk_src 0 {wave}", "rclk clk_src clk 200"]
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ import numpy
 
 import helpers  # noqa: F401
 import blocks
-from capture_bench import codes_to_measure, first_by_cell
+from capture_bench import codes_to_measure, drift_temperature, first_by_cell
 from measure import MeasureError
 
 
@@ -101,6 +101,37 @@ class FirstByCellTest(unittest.TestCase):
         codes = first_by_cell(events, "code", 10)
         self.assertEqual({k: e["code"] for k, e in codes.items()}, {1: 128, 10: 0})
         self.assertEqual(first_by_cell(events, "raw", 10)[1]["raw"], 140)
+
+
+class StepSpreadTest(unittest.TestCase):
+    def test_even_steps(self):
+        low, high = blocks.step_spread([1.0 + 0.01 * k for k in range(256)])
+        self.assertAlmostEqual(low, 1.0)
+        self.assertAlmostEqual(high, 1.0)
+
+    def test_uneven_steps_either_order(self):
+        # steps 1 and 3, mean 2
+        self.assertEqual(blocks.step_spread([0.0, 1.0, 4.0]), (0.5, 1.5))
+        self.assertEqual(blocks.step_spread([0.0, 3.0, 4.0]), (0.5, 1.5))
+
+    def test_falling_step_is_negative(self):
+        low, _ = blocks.step_spread([0.0, 2.0, 1.0, 3.0])
+        self.assertAlmostEqual(low, -1.0)
+
+    def test_falling_range_fails(self):
+        with self.assertRaises(MeasureError):
+            blocks.step_spread([3.0, 2.0, 1.0])
+
+    def test_too_short_fails(self):
+        with self.assertRaises(MeasureError):
+            blocks.step_spread([1.0, 2.0])
+
+
+class DriftTemperatureTest(unittest.TestCase):
+    def test_other_end_of_the_range(self):
+        self.assertEqual(drift_temperature(27.0), 85.0)
+        self.assertEqual(drift_temperature(-40.0), 85.0)
+        self.assertEqual(drift_temperature(85.0), -40.0)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import os
 import tempfile
 import unittest
 
+import numpy
+
 from helpers import write
 
 import measure
@@ -439,3 +441,60 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Temperature(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = os.path.join(self.folder.name, "run.log")
+
+    def test_each_analysis(self):
+        write(self.folder.name, "run.log",
+              "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+              "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+        self.assertEqual(measure.analysis_temperatures(self.path), [27.0, -40.0])
+
+    def test_no_line(self):
+        write(self.folder.name, "run.log", "Transient timepoints = 100\n")
+        with self.assertRaises(MeasureError):
+            measure.analysis_temperatures(self.path)
+
+    def test_garbled(self):
+        write(self.folder.name, "run.log", "Doing analysis at TEMP = hot and TNOM = 27\n")
+        with self.assertRaises(MeasureError):
+            measure.analysis_temperatures(self.path)
+
+    def test_missing_file(self):
+        with self.assertRaises(MeasureError):
+            measure.analysis_temperatures(self.path)
+
+
+class PinCharge(unittest.TestCase):
+    time = [k * 1e-7 for k in range(101)]
+
+    def test_steady_current(self):
+        # 1 mV across 10 kOhm for 10 us is 1 pC
+        pin = [0.199] * 101
+        charge = measure.pin_charge(numpy.array(self.time), numpy.array(pin), 0.2, 10e3, 0.0,
+                                    0.0, 10e-6)
+        self.assertAlmostEqual(charge * 1e12, 1.0, places=6)
+
+    def test_decoupling_gives_charge(self):
+        # the pin falls by 2 mV on 100 pF and nothing flows yet: 0.2 pC taken
+        pin = [0.2] * 50 + [0.198] * 51
+        charge = measure.pin_charge(numpy.array(self.time), numpy.array(pin), 0.2, 1e12, 100e-12,
+                                    0.0, 10e-6)
+        self.assertAlmostEqual(charge * 1e12, 0.2, places=4)
+
+    def test_sign(self):
+        # a pin pushed above its source returns charge
+        pin = [0.201] * 101
+        charge = measure.pin_charge(numpy.array(self.time), numpy.array(pin), 0.2, 10e3, 0.0,
+                                    0.0, 10e-6)
+        self.assertLess(charge, 0)
+
+    def test_bad_resistance(self):
+        with self.assertRaises(MeasureError):
+            measure.pin_charge(numpy.array(self.time), numpy.array([0.2] * 101), 0.2, 0.0, 0.0,
+                               0.0, 1e-6)

@@ -151,3 +151,34 @@ class Source(Files):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Drift(Files):
+    def capture(self, run, text):
+        os.makedirs(os.path.join(self.folder.name, run))
+        write(os.path.join(self.folder.name, run), "command.log", text)
+
+    def test_signed_errors_in_order_of_temperature(self):
+        self.capture("b", "capture_temp_c = 85\ncode_0 = 258\ncode_1 = 127\ncode_10 = 0\n")
+        self.capture("a", "capture_temp_c = -40\ncode_0 = 255\ncode_1 = 128\ncode_10 = 1\n")
+        points = plots.read_drift(self.folder.name)
+        self.assertEqual([temp for temp, _ in points], [-40.0, 85.0])
+        self.assertAlmostEqual(points[0][1]["code_0"], -1.0)
+        self.assertAlmostEqual(points[1][1]["code_0"], 2.0)
+        self.assertAlmostEqual(points[1][1]["code_1"], -1.0)
+        self.assertAlmostEqual(points[0][1]["code_10"], 1.0)
+
+    def test_missing_code(self):
+        self.capture("a", "capture_temp_c = 27\ncode_0 = 256\ncode_1 = 128\n")
+        with self.assertRaises(MeasureError):
+            plots.read_drift(self.folder.name)
+
+    def test_same_temperature_twice(self):
+        self.capture("a", "capture_temp_c = 27\ncode_0 = 256\ncode_1 = 128\ncode_10 = 0\n")
+        self.capture("b", "capture_temp_c = 27\ncode_0 = 256\ncode_1 = 128\ncode_10 = 0\n")
+        with self.assertRaises(MeasureError):
+            plots.read_drift(self.folder.name)
+
+    def test_no_captures(self):
+        with self.assertRaises(MeasureError):
+            plots.read_drift(self.folder.name)
