@@ -495,3 +495,84 @@ Noise of the followers
    and sink currents at the expense of the tail, or sinks at a higher
    overdrive, took only 10 to 18 % more off the preamp noise in a scratch
    noise deck and were not kept.
+
+Ramp (mr_ramp) on a switched-capacitor reference
+------------------------------------------------
+
+First cut that missed its own figures
+   A first cut replaced the res_high_po of the V-to-I loop by a 170 fF MIM
+   switched at 50 MHz onto a 2 pF filtered node, with the output mirror
+   redrawn as 25 fingers of the output device behind cascodes, a Miller loop
+   with a nulling resistor, and a trim step of 0.113 % over 0.874 to 1.167
+   of nominal [ramp, tt and ff_hot, schematic]. The ramp bench read a
+   full-scale move of 5.8 counts from 27 to -40 and 85 C at tt (5.6 at
+   ff_hot) against 0.3, a vdda step of 0.47 % at tt against 0.117 % and a
+   first ramp after the wake 0.099 % slow at tt against 0.05 %. With an ideal
+   resistor in place of Csc the slope moved by -0.06 and +0.06 % at tt, so
+   most of the move comes from the switched capacitor or the bench's
+   sequence of reset and temperature, which was not traced. The ramp bench
+   also took about 10,000 time points per us with the clock running through
+   it, where it took about 2,400 for the whole bench before. A local copy of
+   vref_lo for the ramp reset drifted by 4 to 17 mV with temperature and was
+   dropped, so the reset still takes about 2 pC from vref_lo a conversion.
+   The cut is kept on the branch ramp-sc-wip, and the macro keeps the
+   res_high_po ramp.
+
+Cost of the capture
+-------------------
+
+Where the capture's time points go
+   The capture at tt took 200,227 time points for its 18 us (extracted core,
+   reltol 1e-4, gear), and about 80 % of the accepted points lay within 1 ns
+   after a clock edge [capture, tt, time points of capture.txt]. Over the
+   first 5 us of the same deck, 48,211 time points fell to 11,001 with the
+   latch's clock input tied low, so the regenerative latch, which decides at
+   every clock cycle, costs about three quarters of the run [scratch copies of
+   the capture deck, tt].
+
+reltol 1e-3 with chgtol 1e-16
+   287,160 and 284,336 time points at seeds 1 and 4 against 201,743 and
+   203,142 [scratch copy of the capture bench, tt, seeds]. ngspice takes a
+   capacitor's charge tolerance as reltol times the larger of its charge and
+   chgtol, so the latch's femtocoulomb nodes got ten times tighter. Not kept.
+
+xtrtol=7 in the capture deck
+   105,636 time points in place of 200,227 at tt and 103,334 to 107,470 over
+   the five seeds, with the block runs untouched and the same trim and
+   offset. Four of the 24 raw counts moved by one (in[1] at tt, 141 to 140,
+   in[0] and ref_hi at seed 4, 266 to 265, in[1] at seed 5, 136 to 135) and
+   the ramp's wake error at seed 1 went from 0.003 to 0.049 % [scratch copy
+   of the capture bench, tt and seeds 1 to 5]. Not kept.
+
+chgtol=1e-13
+   Ten times ngspice's chgtol leaves the picocoulombs of the ramp and the
+   cells under reltol and loosens only the small nodes. In every deck the
+   capture took 93,559 to 96,435 time points and the block runs 24,955 to
+   25,781 in place of about 200,000 and 43,000, but the trim moved by one at
+   tt and seed 1 and the codes with it (0.8 V read 257 at tt). In the capture
+   deck alone, with the block runs and codes untouched, the same three
+   conversions as with xtrtol=7 moved, and the wake error at tt read 0.045 %
+   [scratch copies of the capture bench, tt and seeds 1 to 5]. Not kept.
+
+chgtol=1e-13 with reltol 5e-5 in the capture deck
+   122,593 to 125,279 time points (38 % fewer) and a ramp more accurate than
+   before (wake error within 0.0034 % at every draw, against up to 0.0084 %),
+   but the same three conversions moved by one count as with the looser
+   settings [scratch copy of the capture bench, tt and seeds 1 to 5]. Those
+   three crossings lie within a fraction of a count of a clock edge, and runs
+   both looser and tighter than ngspice's setting put them on the other
+   side. Not kept.
+
+A tighter reference run
+   With reltol 1e-5 in the capture deck (421,055 time points) in[1] at tt
+   read raw 140 like the runs with the looser and the cheaper settings, and
+   the ramp's wake error was 0.0001 % [scratch copy of the capture bench,
+   tt]. ngspice's setting itself puts that crossing a count late, so no
+   setting that changes the accuracy either way keeps every raw count of it.
+
+Latch clock held while no conversion counts
+   With the latch's clock gated by go (an o21a cell, latch held in reset
+   between conversions), the first 5 us of the capture took 40,622 time
+   points in place of 48,211 [scratch copy of the capture deck, tt]. Over a
+   whole capture that is about a tenth. It was not put into mr_top, since a
+   capture with it was not run.
