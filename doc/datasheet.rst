@@ -148,7 +148,8 @@ All times are at 50 MHz (20 ns a cycle).
      - the ramp runs until the comparator trips
    * - track in calibration
      - 25 (500 ns)
-     - between search steps, so that ref_hi recovers from its read
+     - before every search step and every offset read, so that each read is
+       the first after a sample
 
 The first code arrives 50 + 1 + 5 + 15 + (offset + code + 1) cycles after the
 capture request, plus one cycle for the request itself. For a full-scale input
@@ -157,8 +158,26 @@ offset that calibration accepts (32) gives 7.2 us, inside the 8 us limit. Each
 further cell adds 1 + 5 + 15 + (offset + code + 1) cycles, so a capture of all
 ten rails at full scale takes about 59 us.
 
-A calibration takes eight search steps of about 350 cycles each and the offset
-reads, about 66 us at typical against a limit of 80 us (cal bench, below).
+A calibration takes eight search steps of about 350 cycles each and four
+offset reads, each with its own track and sample, about 68 us at typical
+against a limit of 80 us (cal bench, below). The longest calibration that can
+still be committed takes 3866 cycles (77.3 us).
+
+Temperature and reference pins
+------------------------------
+
+The codes hold at the temperature of calibration. The ramp current is still a
+reference over a res_high_po, whose slope falls 3.4 % from 27 to 85 C, so a
+macro calibrated at one end of the temperature range and captured at the
+other reads several LSB off (capture_drift, below), and it must be
+calibrated again after the temperature has moved.
+
+vref_hi takes only the charge of its cell, about none per conversion. vref_lo
+takes the bus precharge and the ramp reset, about 1 to 2 pC per conversion
+(ref_lo_charge_pc of capture_drift, below). The codes are specified with each
+reference pin driven through 1 kOhm. Through 10 kOhm with 100 pF of
+decoupling the reset after a high code lifts vref_lo, and the next
+conversion reads low, so that source impedance is not yet supported.
 
 Specification
 -------------

@@ -207,3 +207,63 @@ limit was eased.
      - ramp and comp (rows ramp_supply_vdda, ramp_supply_vccd,
        full_scale_supply_vdda, full_scale_supply_vccd, comp_supply_vdda), and
        capture_step (own rows step_err_mid, step_err_ref_lo, step_err_full)
+
+Review of the built macro
+-------------------------
+
+With every locked row built, the macro was read again and captured under
+conditions that no bench used: codes calibrated at one temperature loaded into
+a capture at another, references behind a resistive tap, and inputs at other
+levels. Findings N1 to N5 came out of it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - Calibrated at 27 C and captured at 85 C, 0.8 V read 265 and 0.5 V
+       132, because the ramp current is a reference over a res_high_po,
+       whose slope falls 3.4 % from 27 to 85 C.
+     - A switched-capacitor resistor in the V-to-I loop, so that the slope
+       per clock period is a ratio of MIM capacitors. Its first cut missed
+       its own figures and is not in the macro yet.
+     - capture_drift at every corner (own rows drift_err_mid, drift_err_full,
+       drift_err_ref_lo, pending); the ramp's temperature row is pending
+       until the switched-capacitor ramp lands
+   * - N2
+     - medium
+     - The comparator's ramp-side gate loaded the ramp by the compared level,
+       -0.7 to +4.7 % of slope per volt.
+     - Matched followers and diode shifters in front of both gates of the
+       pair. They hold the load on the comp bench but broke the block runs
+       under mismatch, so the macro keeps the old comparator for now.
+     - comp (load_pct_per_v), pending comp_ramp_load
+   * - N3
+     - medium
+     - The four offset reads followed one sample, and each read leaves the
+       cell about 0.6 mV low, so ref_lo read 1 in the capture.
+     - Every offset read follows its own track and sample.
+     - tests/logic (a monitor on every calibration read,
+       cal_offset_first_reads, cal_time_longest), cal (cal_us), capture
+       (err_ref_lo_lsb)
+   * - N4
+     - high
+     - Through 10 kOhm and 100 pF the ramp reset after a 0.8 V conversion
+       lifts vref_lo and the next conversion reads low.
+     - The ramp must reset to a copy of vref_lo that the pin does not carry.
+       Not built yet.
+     - capture_drift (references through 10 kOhm and 100 pF,
+       ref_lo_charge_pc), pending reference_pins
+   * - N5
+     - low
+     - Only 0.5 V tests the transfer between the references at every corner.
+     - No change to the benches. A code more than 1 LSB off between the
+       references is recorded as a design failure.
+     - capture at tt converts all ten rails (rails_err), capture at every
+       corner and seed

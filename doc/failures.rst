@@ -576,3 +576,15 @@ Latch clock held while no conversion counts
    points in place of 48,211 [scratch copy of the capture deck, tt]. Over a
    whole capture that is about a tenth. It was not put into mr_top, since a
    capture with it was not run.
+
+Level-shifted comparator in the capture
+   With the followers and shifters of mr_comp, the captures at tt, ss_cold,
+   ff_hot and seeds 1 and 3 read every code exactly (ref_lo 0), but at
+   seeds 2 and 4 the block runs stopped with no clocked ramp deciding inside
+   its window, and at seed 5 the model's raw counts were 8 off the
+   transistors' and 0.8 V read 252 [CI run of fee271e, stopped]. The
+   followers and shifters add their own mismatch to the comparator's offset,
+   which moves ref_lo's decision out of the block runs' clocked window, and
+   the model then places it wrongly. The macro keeps the old comparator, and
+   the new one is on the branch comp-shifters-wip until the clocked window
+   follows the offset.

@@ -122,9 +122,9 @@ the first release after the wake), its slope at every trim code by superposition
 of the nine, the settling and bend of the ramp, and the comparator's delay and
 offset. The latch keeps integrating the preamp for about 10 ns after its clock
 edge, so the short ramps are clocked at nine phases to find that aperture. The
-comparator's input also loads the ramp by the level it is compared with (up to
-4.7 % per volt at ff_hot in the capture's block runs of the CI of fb32cab,
-schematic ramp and comparator), so a ramp of in[1] at 0.5 V is measured too. After
+comparator's input also loads the ramp by the level it is compared with (0.71,
+1.10 and 4.13 % per volt at tt, ss_cold and ff_hot on the comp bench,
+schematic), so a ramp of in[1] at 0.5 V is measured too. After
 the model's calibration, full ramps are run at every trim code that it leaned
 on (the committed trim, its neighbours and any search step within 3 counts of
 256), and the model calibrates again with those slopes.
@@ -133,7 +133,8 @@ capture bench loads the result into the transistors.
 
 Calibration trims the ramp so that the two reference cells lie 256 counts
 apart, searching bit 7 down to bit 0 in a working register, and takes the offset
-as the rounded mean of four ref_lo conversions. It then converts ref_hi once more
+as the rounded mean of four ref_lo conversions, each after its own track and
+sample, so that each is a first read as in a capture. It then converts ref_hi once more
 at the final trim and moves the trim one step towards a span of 256. The result
 is committed only if it is plausible, otherwise cal_fail rises and the old codes
 stay. pd has priority over everything: while it is high the analog blocks are
