@@ -29,7 +29,15 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-The figures below come from the CI run of commit fb32cab on a clean clone
+The figures below come from the CI run of commit fb32cab on a clean clone, except
+those of the drift rows and the ten rails, which come from the CI run of ec485e0
+(30 min 31 s, 172.5 min of CPU). In that run the codes calibrated at one end of
+the temperature range were 6 to 16 LSB off at the other (drift_err_mid,
+drift_err_full and drift_err_ref_lo, missed and pending), because the ramp
+current still follows a res_high_po. The ten rails read 256, 128, 21, 51, 82,
+113, 143, 174, 204 and 235 at tt (extracted core), and ref_lo read 0 at every
+corner and seed now that every offset read follows its own track and sample.
+The rest of this section is from fb32cab
 (`.ci/run`, which runs `signoff run` on each configuration with 8 jobs). In
 signoff/modramp.toml the drawn core (mr_core) is simulated from its C
 extraction, and the other blocks as transistors from their xschem netlists
