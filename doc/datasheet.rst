@@ -503,8 +503,8 @@ A dash marks a corner at which the row is not run.
      - powerdown, extracted
      - \-
      - \-
-     - *fill*
-     - *fill*
+     - 0.3239 (CI of ec485e0)
+     - met (stretch)
    * - input_noise (stretch, .noise estimate)
      - 0.25 LSB
      - noise, extracted

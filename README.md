@@ -35,8 +35,9 @@ those of the drift rows and the ten rails, which come from the CI run of ec485e0
 the temperature range were 6 to 16 LSB off at the other (drift_err_mid,
 drift_err_full and drift_err_ref_lo, missed and pending), because the ramp
 current still follows a res_high_po. The ten rails read 256, 128, 21, 51, 82,
-113, 143, 174, 204 and 235 at tt (extracted core), and ref_lo read 0 at every
-corner and seed now that every offset read follows its own track and sample.
+113, 143, 174, 204 and 235 at tt (extracted core), and ref_lo read 0 at tt,
+ss_cold and every seed (1 at ff_hot) now that every offset read follows its own
+track and sample.
 The rest of this section is from fb32cab
 (`.ci/run`, which runs `signoff run` on each configuration with 8 jobs). In
 signoff/modramp.toml the drawn core (mr_core) is simulated from its C
