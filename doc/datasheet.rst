@@ -500,7 +500,7 @@ A dash marks a corner at which the row is not run.
      - met
    * - powerdown_current (stretch)
      - 1 uA
-     - powerdown, extracted
+     - powerdown, schematic
      - \-
      - \-
      - 0.3239 (CI of ec485e0)
