@@ -159,9 +159,10 @@ further cell adds 1 + 5 + 15 + (offset + code + 1) cycles, so a capture of all
 ten rails at full scale takes about 59 us.
 
 A calibration takes eight search steps of about 350 cycles each and four
-offset reads, each with its own track and sample, about 68 us at typical
-against a limit of 80 us (cal bench, below). The longest calibration that can
-still be committed takes 3866 cycles (77.3 us).
+offset reads, each with its own track and sample, 67.41 us at tt and at most
+67.97 us at ss_cold against a limit of 80 us (cal bench, model, CI run of
+ec485e0). The longest calibration that can still be committed takes 3866
+cycles (77.3 us, logic bench, RTL and model).
 
 Temperature and reference pins
 ------------------------------
@@ -169,12 +170,17 @@ Temperature and reference pins
 The codes hold at the temperature of calibration. The ramp current is still a
 reference over a res_high_po, whose slope falls 3.4 % from 27 to 85 C, so a
 macro calibrated at one end of the temperature range and captured at the
-other reads several LSB off (capture_drift, below), and it must be
-calibrated again after the temperature has moved.
+other reads several LSB off: calibrated at 27 C and captured at 85 C, 0.8 V
+read 269 and 0.5 V 134 at tt, and calibrated at -40 C and captured at 85 C
+they read 272 and 135 at ss_cold (capture_drift, extracted core, references
+through 10 kOhm and 100 pF, CI run of ec485e0). It must be calibrated again
+after the temperature has moved.
 
 vref_hi takes only the charge of its cell, about none per conversion. vref_lo
-takes the bus precharge and the ramp reset, about 1 to 2 pC per conversion
-(ref_lo_charge_pc of capture_drift, below). The codes are specified with each
+takes the bus precharge and the ramp reset. Over a capture it gives back
+about 1.0 to 1.3 pC per conversion, because the reset dumps the ramp
+capacitor into it (ref_lo_charge_pc of the captures, extracted core, CI run
+of ec485e0). The codes are specified with each
 reference pin driven through 1 kOhm. Through 10 kOhm with 100 pF of
 decoupling the reset after a high code lifts vref_lo, and the next
 conversion reads low, so that source impedance is not yet supported.
