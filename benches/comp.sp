@@ -1,4 +1,4 @@
-modramp comparator offset, delay, current and load on the ramp at three buffer levels
+modramp comparator offset, delay, current, held clock and load on the ramp at three buffer levels
 
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
@@ -86,11 +86,26 @@ rclk_hi clk_src clk_hi 1k
 x_hi ramp_hi inn_hi clk_hi out_hi ib8 pd vdd 0 mr_comp
 cout_hi out_hi 0 5f
 
+* A copy whose clock is held low between ramps, as mr_top gates it. It decides
+* high on its first ramp, holds that for 4.8 us with its clock low while the
+* ramp resets, and must give a clean low at the first clock after the release.
+vramp6 ramp6_src 0 pwl(0 0.6 0.3u 0.6 0.4u 0.15 5u 0.15 7.5u 0.3925)
+rramp6 ramp6_src inp6 1k
+xcramp6 inp6 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
+vinn6 inn6_src 0 0.3
+rinn6 inn6_src inn6 1k
+xcinn6 inn6 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+vclk6a clk6_mid 0 pwl(0 0 0.1001u 0 0.1002u {vdd} 0.11u {vdd} 0.1101u 0 0.1201u 0 0.1202u {vdd} 0.13u {vdd} 0.1301u 0)
+vclk6b clk6_src clk6_mid pulse(0 {vdd} 5u 100p 100p 9.9n 20n)
+rclk6 clk6_src clk6 1k
+x6 inp6 inn6 clk6 out6 ib9 pd vdd 0 mr_comp
+cout6 out6 0 5f
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn1) v(inn2) v(inn3) v(out1) v(out2) v(out3) i(vsup1)
 save v(x1.da) v(x1.db) v(x3.da) v(x3.db) v(x4.da) v(x4.db) v(x5.da) v(x5.db)
-save v(ramp_lo) v(ramp_hi) v(inn_lo) v(inn_hi)
+save v(ramp_lo) v(ramp_hi) v(inn_lo) v(inn_hi) v(inp6) v(out6)
 tran 1n 7.5u
 
 * The decision is taken at the last falling clock edge before out rises. The
@@ -139,6 +154,21 @@ meas tran kmax max v(inn2) from=3u to=3.1u
 meas tran kmin min v(inn2) from=3u to=3.1u
 let kick_mv = (kmax - kmin) * 1e3
 echo "kick_mv = $&kick_mv"
+
+* gated clock: held decision, first decision after the release, and offset
+meas tran held_min min v(out6) from=0.2u to=4.99u
+meas tran first_max max v(out6) from=5.015u to=5.04u
+meas tran crossing6 when v(out6)=$&half rise=1 td=5.05u
+let edge6 = 5.0101e-6 + period * floor((crossing6 - 5.0101e-6) / period)
+meas tran vedge6 find v(inp6) at=$&edge6
+let before6 = edge6 - period
+meas tran vbefore6 find v(inp6) at=$&before6
+let gated_held_v = held_min
+let gated_first_v = first_max
+let gated_offset_mv = ((vedge6 + vbefore6) / 2 - 0.3) * 1e3
+echo "gated_held_v = $&gated_held_v"
+echo "gated_first_v = $&gated_first_v"
+echo "gated_offset_mv = $&gated_offset_mv"
 
 * Load on the ramp: least-squares slopes of both ramps from 300 ns after the
 * release to 300 ns before the lower one crosses its level, as the block runs

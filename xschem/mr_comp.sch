@@ -19,12 +19,12 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
 T {W/L 12.5/0.5: 10 uA diode, low overdrive for tail headroom} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=M2 L=0.5 W=125 nf=1 mult=1 ad=36.25 as=36.25 pd=250.58 ps=250.58 nrd=0.0023 nrs=0.0023 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=M2 L=0.5 W=112.5 nf=1 mult=1 ad=32.625 as=32.625 pd=225.58 ps=225.58 nrd=0.00258 nrs=0.00258 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l6 lab=ib}
 C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 360 0 0 0 {name=l8 lab=vdda}
-T {W/L 125/0.5: 10 x M1, 100 uA tail} 380 40 0 0 0.2 0.2 {}
+T {W/L 112.5/0.5: 9 x M1, 90 uA tail, keeps the block near 150 uA} 380 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 30 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 660 0 0 1 {name=l10 lab=pd_b}
@@ -44,36 +44,36 @@ C {lab_pin.sym} 1380 30 0 0 {name=l19 lab=vssa}
 C {lab_pin.sym} 1380 0 0 0 {name=l20 lab=vssa}
 T {W/L 0.42/0.15: pd inverter} 1400 40 0 0 0.2 0.2 {}
 T {preamp} 0 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=M6 L=0.5 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=M6 L=0.5 W=120 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l21 lab=da}
-C {lab_pin.sym} -20 380 0 1 {name=l22 lab=inp}
+C {lab_pin.sym} -20 380 0 1 {name=l22 lab=ga}
 C {lab_pin.sym} 20 350 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 20 380 0 0 {name=l24 lab=tail}
-T {W/L 40/0.5: near weak inversion, keeps 0.2 V on the tail at 0.75 V in} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 380 0 0 {name=M7 L=0.5 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 120/0.5: weak inversion, tail keeps 0.25 V at 0.75 V in at ss_cold, gate on the shifted ramp} 40 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 380 0 0 {name=M7 L=0.5 W=120 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 410 0 0 {name=l25 lab=db}
-C {lab_pin.sym} 320 380 0 1 {name=l26 lab=inn}
+C {lab_pin.sym} 320 380 0 1 {name=l26 lab=gb}
 C {lab_pin.sym} 360 350 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 360 380 0 0 {name=l28 lab=tail}
-T {W/L 40/0.5: matched to M6, well on the common source} 380 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 680 380 0 0 {name=R1 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+T {W/L 120/0.5: matched to M6, well on the common source} 380 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 680 380 0 0 {name=R1 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 350 0 0 {name=l29 lab=da}
 C {lab_pin.sym} 680 410 0 0 {name=l30 lab=vssa}
 C {lab_pin.sym} 660 380 0 1 {name=l31 lab=vssa}
-T {W/L 1/24: about 8 kOhm, gain near 8, output near 0.4 V} 720 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R2 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+T {W/L 1/16: about 5 kOhm, keeps the pair saturated at 0.15 V in at ff_hot} 720 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R2 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 350 0 0 {name=l32 lab=db}
 C {lab_pin.sym} 1020 410 0 0 {name=l33 lab=vssa}
 C {lab_pin.sym} 1000 380 0 1 {name=l34 lab=vssa}
-T {W/L 1/24: matched to R1} 1060 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 380 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {W/L 1/16: matched to R1} 1060 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 380 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 350 0 0 {name=l35 lab=da}
 C {lab_pin.sym} 1360 410 0 0 {name=l36 lab=vssa}
-T {W/L 14/14: about 0.4 pF, pole near 50 MHz, soaks latch kickback} 1400 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 380 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {W/L 34/34: about 2.4 pF, pole near 13 MHz, sets the noise bandwidth of the followers} 1400 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 380 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 350 0 0 {name=l37 lab=db}
 C {lab_pin.sym} 1700 410 0 0 {name=l38 lab=vssa}
-T {W/L 14/14: matched to C1} 1740 420 0 0 0.2 0.2 {}
+T {W/L 34/34: matched to C1} 1740 420 0 0 0.2 0.2 {}
 T {regenerative latch} 0 680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 790 0 0 {name=l39 lab=lt}
@@ -81,42 +81,42 @@ C {lab_pin.sym} -20 760 0 1 {name=l40 lab=clk}
 C {lab_pin.sym} 20 730 0 0 {name=l41 lab=vdda}
 C {lab_pin.sym} 20 760 0 0 {name=l42 lab=vdda}
 T {W/L 4/0.15: latch tail, on while clk is low} 40 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 760 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 760 0 0 {name=M9 L=0.3 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 790 0 0 {name=l43 lab=xa}
 C {lab_pin.sym} 320 760 0 1 {name=l44 lab=da}
 C {lab_pin.sym} 360 730 0 0 {name=l45 lab=lt}
 C {lab_pin.sym} 360 760 0 0 {name=l46 lab=vdda}
-T {W/L 4/0.15: latch input} 380 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 760 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 16/0.3: latch input, sized for its offset behind a preamp gain near 3} 380 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 760 0 0 {name=M10 L=0.3 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 790 0 0 {name=l47 lab=xb}
 C {lab_pin.sym} 660 760 0 1 {name=l48 lab=db}
 C {lab_pin.sym} 700 730 0 0 {name=l49 lab=lt}
 C {lab_pin.sym} 700 760 0 0 {name=l50 lab=vdda}
-T {W/L 4/0.15: latch input} 720 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 760 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 16/0.3: latch input, matched to M9} 720 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 760 0 0 {name=M11 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 790 0 0 {name=l51 lab=la}
 C {lab_pin.sym} 1000 760 0 1 {name=l52 lab=lb}
 C {lab_pin.sym} 1040 730 0 0 {name=l53 lab=xa}
 C {lab_pin.sym} 1040 760 0 0 {name=l54 lab=vdda}
-T {W/L 2/0.15: cross-coupled pair} 1060 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 760 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 4/0.3: cross-coupled pair, large for matching} 1060 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 760 0 0 {name=M12 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 790 0 0 {name=l55 lab=lb}
 C {lab_pin.sym} 1340 760 0 1 {name=l56 lab=la}
 C {lab_pin.sym} 1380 730 0 0 {name=l57 lab=xb}
 C {lab_pin.sym} 1380 760 0 0 {name=l58 lab=vdda}
-T {W/L 2/0.15: cross-coupled pair} 1400 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 4/0.3: cross-coupled pair} 1400 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=M13 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 730 0 0 {name=l59 lab=la}
 C {lab_pin.sym} 1680 760 0 1 {name=l60 lab=lb}
 C {lab_pin.sym} 1720 790 0 0 {name=l61 lab=vssa}
 C {lab_pin.sym} 1720 760 0 0 {name=l62 lab=vssa}
-T {W/L 1/0.15: cross-coupled pair} 1740 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 2/0.3: cross-coupled pair} 1740 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=M14 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 950 0 0 {name=l63 lab=lb}
 C {lab_pin.sym} -20 980 0 1 {name=l64 lab=la}
 C {lab_pin.sym} 20 1010 0 0 {name=l65 lab=vssa}
 C {lab_pin.sym} 20 980 0 0 {name=l66 lab=vssa}
-T {W/L 1/0.15: cross-coupled pair} 40 1020 0 0 0.2 0.2 {}
+T {W/L 2/0.3: cross-coupled pair} 40 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 980 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 950 0 0 {name=l67 lab=la}
 C {lab_pin.sym} 320 980 0 1 {name=l68 lab=clk}
@@ -214,3 +214,70 @@ C {lab_pin.sym} 1680 1580 0 1 {name=l128 lab=q}
 C {lab_pin.sym} 1720 1610 0 0 {name=l129 lab=vssa}
 C {lab_pin.sym} 1720 1580 0 0 {name=l130 lab=vssa}
 T {W/L 1/0.15: dummy inverter} 1740 1620 0 0 0.2 0.2 {}
+T {input followers and shifters} 0 1880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=M31 L=2 W=260 nf=1 mult=1 ad=75.4 as=75.4 pd=520.58 ps=520.58 nrd=0.00112 nrs=0.00112 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1990 0 0 {name=l131 lab=fa}
+C {lab_pin.sym} -20 1960 0 1 {name=l132 lab=ib}
+C {lab_pin.sym} 20 1930 0 0 {name=l133 lab=vdda}
+C {lab_pin.sym} 20 1960 0 0 {name=l134 lab=vdda}
+T {W/L 260/2: about 20 uA for follower and shifter, long for matching} 40 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1960 0 0 {name=M32 L=1 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1990 0 0 {name=l135 lab=vssa}
+C {lab_pin.sym} 320 1960 0 1 {name=l136 lab=inp}
+C {lab_pin.sym} 360 1930 0 0 {name=l137 lab=fa}
+C {lab_pin.sym} 360 1960 0 0 {name=l138 lab=fa}
+T {W/L 160/1: ramp follower at constant current, large for matching} 380 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1960 0 0 {name=M33 L=1 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1990 0 0 {name=l139 lab=ga}
+C {lab_pin.sym} 660 1960 0 1 {name=l140 lab=ga}
+C {lab_pin.sym} 700 1930 0 0 {name=l141 lab=fa}
+C {lab_pin.sym} 700 1960 0 0 {name=l142 lab=fa}
+T {W/L 160/1: as M32, takes the follower's shift back off} 720 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1960 0 0 {name=M34 L=4 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1990 0 0 {name=l143 lab=vssa}
+C {lab_pin.sym} 1000 1960 0 1 {name=l144 lab=nbias}
+C {lab_pin.sym} 1040 1930 0 0 {name=l145 lab=ga}
+C {lab_pin.sym} 1040 1960 0 0 {name=l146 lab=vssa}
+T {W/L 32/4: 10 uA sink, saturated at 0.15 V, long for matching} 1060 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1960 0 0 {name=M35 L=0.5 W=12.5 nf=1 mult=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1990 0 0 {name=l147 lab=nbias}
+C {lab_pin.sym} 1340 1960 0 1 {name=l148 lab=ib}
+C {lab_pin.sym} 1380 1930 0 0 {name=l149 lab=vdda}
+C {lab_pin.sym} 1380 1960 0 0 {name=l150 lab=vdda}
+T {W/L 12.5/0.5: copy of M1 for the sinks} 1400 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1960 0 0 {name=M36 L=4 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1990 0 0 {name=l151 lab=vssa}
+C {lab_pin.sym} 1680 1960 0 1 {name=l152 lab=nbias}
+C {lab_pin.sym} 1720 1930 0 0 {name=l153 lab=nbias}
+C {lab_pin.sym} 1720 1960 0 0 {name=l154 lab=vssa}
+T {W/L 32/4: sink diode, matched to M34 and M39} 1740 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2180 0 0 {name=M37 L=2 W=260 nf=1 mult=1 ad=75.4 as=75.4 pd=520.58 ps=520.58 nrd=0.00112 nrs=0.00112 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 0 {name=l155 lab=fb}
+C {lab_pin.sym} -20 2180 0 1 {name=l156 lab=ib}
+C {lab_pin.sym} 20 2150 0 0 {name=l157 lab=vdda}
+C {lab_pin.sym} 20 2180 0 0 {name=l158 lab=vdda}
+T {W/L 260/2: matched to M31} 40 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2180 0 0 {name=M38 L=1 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 2210 0 0 {name=l159 lab=vssa}
+C {lab_pin.sym} 320 2180 0 1 {name=l160 lab=inn}
+C {lab_pin.sym} 360 2150 0 0 {name=l161 lab=fb}
+C {lab_pin.sym} 360 2180 0 0 {name=l162 lab=fb}
+T {W/L 160/1: matched to M32, keeps kickback off vbuf} 380 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2180 0 0 {name=M39 L=4 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 2210 0 0 {name=l163 lab=vssa}
+C {lab_pin.sym} 660 2180 0 1 {name=l164 lab=nbias}
+C {lab_pin.sym} 700 2150 0 0 {name=l165 lab=gb}
+C {lab_pin.sym} 700 2180 0 0 {name=l166 lab=vssa}
+T {W/L 32/4: matched to M34} 720 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2180 0 0 {name=M40 L=1 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 2210 0 0 {name=l167 lab=gb}
+C {lab_pin.sym} 1000 2180 0 1 {name=l168 lab=gb}
+C {lab_pin.sym} 1040 2150 0 0 {name=l169 lab=fb}
+C {lab_pin.sym} 1040 2180 0 0 {name=l170 lab=fb}
+T {W/L 160/1: matched to M33} 1060 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2180 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2210 0 0 {name=l171 lab=vssa}
+C {lab_pin.sym} 1340 2180 0 1 {name=l172 lab=pd}
+C {lab_pin.sym} 1380 2150 0 0 {name=l173 lab=nbias}
+C {lab_pin.sym} 1380 2180 0 0 {name=l174 lab=vssa}
+T {W/L 0.42/0.15: holds the sinks off in power-down} 1400 2220 0 0 0.2 0.2 {}
