@@ -1,4 +1,4 @@
-mr_ramp slope, trim range, start level, linearity, wake and supply rejection
+mr_ramp slope, trim range, start level, linearity, wake, supply and temperature rejection
 
 .param code_b0=0 code_b1=0 code_b2=0 code_b3=0 code_b4=0 code_b5=0 code_b6=0 code_b7=1
 .param wake=0
@@ -88,14 +88,17 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* code 128, settled
+* code 128, settled, at the corner's temperature
+echo ramp run 128
 tran 1n 16u 0 2n
+rusage tranpoints
 wrdata ramp_128.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 0
 alterparam code_b7=0
 reset
 tran 1n 16u 0 2n
+rusage tranpoints
 wrdata ramp_0.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 255
@@ -109,6 +112,7 @@ alterparam code_b6=1
 alterparam code_b7=1
 reset
 tran 1n 16u 0 2n
+rusage tranpoints
 wrdata ramp_255.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 128 after a wake
@@ -123,6 +127,7 @@ alterparam code_b7=1
 alterparam wake=1
 reset
 tran 1n 6u 0 2n
+rusage tranpoints
 wrdata ramp_wake.txt v(ramp) v(vref_lo) i(vdda)
 
 * code 128 with each supply stepped alone
@@ -130,13 +135,32 @@ alterparam wake=0
 alterparam dvdda=0.15
 reset
 tran 1n 10u 0 2n
+rusage tranpoints
 wrdata ramp_vdda.txt v(ramp) v(vref_lo) i(vdda)
 
 alterparam dvdda=0
 alterparam dvccd=0.15
 reset
 tran 1n 10u 0 2n
+rusage tranpoints
 wrdata ramp_vccd.txt v(ramp) v(vref_lo) i(vdda)
+
+* code 128 at each end of the temperature range; scripts/ramp.py checks the
+* temperature that each run reports in the log against the one asked here
+alterparam dvccd=0
+reset
+echo ramp run cold at -40
+option temp=-40
+tran 1n 10u 0 2n
+rusage tranpoints
+wrdata ramp_cold.txt v(ramp) v(vref_lo) i(vdda)
+
+echo ramp run hot at 85
+reset
+option temp=85
+tran 1n 10u 0 2n
+rusage tranpoints
+wrdata ramp_hot.txt v(ramp) v(vref_lo) i(vdda)
 .endc
 
 .end

@@ -1,6 +1,7 @@
-"""Slope, start, linearity, wake and supply figures of the ramp bench."""
+"""Slope, start, linearity, wake, supply and temperature figures of the ramp bench."""
 
 import os
+import re
 import sys
 
 import numpy
@@ -28,6 +29,13 @@ RUN_FROM, RUN_TO = 3.4e-6, 5.4e-6
 OFF_FROM, OFF_TO = 0.5e-6, 0.95e-6
 
 COLUMNS = ["time", "v(ramp)", "v(vref_lo)", "i(vdda)"]
+
+# runs at each end of the temperature range, with the temperature asked
+TEMPERATURE_RUNS = {"cold": -40.0, "hot": 85.0}
+TEMPERATURE_TOLERANCE = 1e-3
+
+# every transient of the deck, each followed by its rusage line
+RUNS = ["128", "0", "255", "wake", "vdda", "vccd", "cold", "hot"]
 
 
 def read_run(folder, name):
@@ -79,7 +87,74 @@ def supply_step(nominal, stepped):
     return slope_pct, start_lsb, full_scale_count
 
 
-def measure(folder):
+def run_temperatures(log_text):
+    """Temperature of every marked run, from the first "Doing analysis at TEMP"
+    line after each "ramp run NAME" echo of the deck."""
+    temperatures = {}
+    name = None
+    for line in log_text.splitlines():
+        marker = re.match(r"\s*ramp run (\S+)", line)
+        if marker:
+            if name is not None:
+                raise MeasureError(f"run {name}: no analysis before the next run")
+            name = marker.group(1)
+            if name in temperatures:
+                raise MeasureError(f"run {name} marked twice in the log")
+            continue
+        analysis = re.match(r"\s*Doing analysis at TEMP\s*=\s*(\S+)", line)
+        if analysis and name is not None:
+            try:
+                temperatures[name] = float(analysis.group(1))
+            except ValueError:
+                raise MeasureError(f"run {name}: garbled temperature {analysis.group(1)!r}") from None
+            name = None
+    if name is not None:
+        raise MeasureError(f"run {name}: no analysis in the log")
+    return temperatures
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as log:
+            return log.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+
+def check_temperatures(folder, corner_temperature):
+    """Fail unless the corner's run and each end of the range ran where asked."""
+    temperatures = run_temperatures(read_log(folder))
+    asked = dict(TEMPERATURE_RUNS, **{"128": corner_temperature})
+    for name, temperature in asked.items():
+        if name not in temperatures:
+            raise MeasureError(f"run {name}: no temperature in the log")
+        if abs(temperatures[name] - temperature) > TEMPERATURE_TOLERANCE:
+            raise MeasureError(f"run {name} ran at {temperatures[name]:g} C, not {temperature:g} C")
+
+
+def time_points(log_text, runs):
+    """Transient time points of the whole bench, from each run's rusage line."""
+    counts = re.findall(r"^\s*Transient timepoints\s*=\s*(\S+)\s*$", log_text, re.M)
+    if len(counts) != runs:
+        raise MeasureError(f"{len(counts)} rusage lines in the log, not {runs}")
+    try:
+        return sum(int(count) for count in counts)
+    except ValueError:
+        raise MeasureError(f"garbled time points among {counts}") from None
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the corner's temperature is unknown")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+
+
+def measure(folder, temperature=None):
     figures = {}
 
     # code 128, settled
@@ -111,6 +186,18 @@ def measure(folder):
         figures[f"slope_{supply_name}_pct"] = slope_pct
         figures[f"start_{supply_name}_lsb"] = start_lsb
         figures[f"full_scale_{supply_name}_count"] = full_scale_count
+
+    # each end of the temperature range, the larger move
+    check_temperatures(folder, corner_temperature() if temperature is None else temperature)
+    moves = []
+    for name in TEMPERATURE_RUNS:
+        time, ramp, reference, _ = read_run(folder, name)
+        slope_pct, start_lsb, full_scale_count = supply_step(settled, slope_and_start(time, ramp, reference))
+        figures[f"slope_{name}_pct"] = slope_pct
+        figures[f"start_{name}_lsb"] = start_lsb
+        moves.append(full_scale_count)
+    figures["full_scale_temp_count"] = max(moves)
+    figures["time_points"] = time_points(read_log(folder), len(RUNS))
     return figures
 
 

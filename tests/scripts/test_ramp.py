@@ -11,7 +11,7 @@ from measure import MeasureError
 
 NOMINAL = ramp.NOMINAL_SLOPE
 LSB = ramp.RAMP_LSB
-RUNS = ["128", "0", "255", "wake", "vdda", "vccd"]
+RUNS = ["128", "0", "255", "wake", "vdda", "vccd", "cold", "hot"]
 
 
 def wave(share=1.0, start_lsb=10.0, bump_lsb=0.0, run_ua=38.0, off_ua=5e-5, end=16e-6):
@@ -30,6 +30,16 @@ def wave(share=1.0, start_lsb=10.0, bump_lsb=0.0, run_ua=38.0, off_ua=5e-5, end=
     return "\n".join(lines) + "\n"
 
 
+def log(temperatures):
+    """run.log text with a marker and an analysis line for each run."""
+    lines = ["Circuit: * run at tt"]
+    for name, temperature in temperatures.items():
+        lines += [f"ramp run {name}", "",
+                  f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000", "No. of Data Rows : 9"]
+    lines += [f"Transient timepoints = {1000 + k}" for k in range(len(RUNS))]
+    return "\n".join(lines) + "\n"
+
+
 class Ramp(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -41,12 +51,16 @@ class Ramp(unittest.TestCase):
             "wake": {"share": 1.01, "end": 6e-6},
             "vdda": {"share": 1.001, "start_lsb": 10.5, "end": 10e-6},
             "vccd": {"share": 0.999, "start_lsb": 9.8, "end": 10e-6},
+            "cold": {"share": 1.002, "start_lsb": 10.0, "end": 10e-6},
+            "hot": {"share": 0.9995, "start_lsb": 10.1, "end": 10e-6},
         }
+        self.temperatures = {"128": 27.0, "cold": -40.0, "hot": 85.0}
 
     def measure(self):
         for name, shape in self.runs.items():
             write(self.folder.name, f"ramp_{name}.txt", wave(**shape))
-        return ramp.measure(self.folder.name)
+        write(self.folder.name, "run.log", log(self.temperatures))
+        return ramp.measure(self.folder.name, temperature=27.0)
 
     def test_settled(self):
         figures = self.measure()
@@ -81,6 +95,67 @@ class Ramp(unittest.TestCase):
         self.assertAlmostEqual(figures["slope_vccd_pct"], 0.1, places=6)
         self.assertAlmostEqual(figures["start_vccd_lsb"], 0.2, places=6)
         self.assertAlmostEqual(figures["full_scale_vccd_count"], 266 * 0.001 + 0.2, places=5)
+
+    def test_temperature(self):
+        figures = self.measure()
+        self.assertAlmostEqual(figures["slope_cold_pct"], 0.2, places=6)
+        self.assertAlmostEqual(figures["slope_hot_pct"], 0.05, places=6)
+        self.assertAlmostEqual(figures["start_hot_lsb"], 0.1, places=6)
+        self.assertAlmostEqual(figures["full_scale_temp_count"], 266 * 0.002, places=5)
+
+    def test_worst_temperature_either_end(self):
+        self.runs["hot"]["start_lsb"] = 10.0
+        for cold, hot in [(1.003, 0.999), (0.999, 1.003)]:
+            self.runs["cold"]["share"], self.runs["hot"]["share"] = cold, hot
+            with self.subTest(cold=cold, hot=hot):
+                self.assertAlmostEqual(self.measure()["full_scale_temp_count"], 266 * 0.003, places=5)
+
+    def test_run_at_wrong_temperature(self):
+        for name, temperature in [("hot", 27.0), ("cold", 85.0), ("128", -40.0)]:
+            self.temperatures = {"128": 27.0, "cold": -40.0, "hot": 85.0}
+            self.temperatures[name] = temperature
+            with self.subTest(run=name), self.assertRaises(MeasureError):
+                self.measure()
+
+    def test_temperature_missing_from_log(self):
+        del self.temperatures["hot"]
+        with self.assertRaises(MeasureError):
+            self.measure()
+
+    def test_garbled_temperature(self):
+        self.measure()
+        write(self.folder.name, "run.log",
+              "ramp run 128\nDoing analysis at TEMP = 27.0\nramp run cold\n"
+              "Doing analysis at TEMP = cold\nramp run hot\nDoing analysis at TEMP = 85\n")
+        with self.assertRaises(MeasureError):
+            ramp.measure(self.folder.name, temperature=27.0)
+
+    def test_time_points(self):
+        self.assertEqual(self.measure()["time_points"], 1000 * len(RUNS) + sum(range(len(RUNS))))
+        text = log(self.temperatures).replace("Transient timepoints = 1003\n", "")
+        write(self.folder.name, "run.log", text)
+        with self.assertRaises(MeasureError):
+            ramp.measure(self.folder.name, temperature=27.0)
+
+    def test_no_log(self):
+        self.measure()
+        os.remove(os.path.join(self.folder.name, "run.log"))
+        with self.assertRaises(MeasureError):
+            ramp.measure(self.folder.name, temperature=27.0)
+
+    def test_corner_temperature_unknown(self):
+        self.measure()
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+        result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "ramp.py")],
+                                env=dict(environment, SIGNOFF_DIR=self.folder.name),
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "ramp.py")],
+                                env=dict(environment, SIGNOFF_DIR=self.folder.name, SIGNOFF_TEMP="27"),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("full_scale_temp_count = ", result.stdout)
 
     def test_ramp_short_of_top(self):
         self.runs["0"]["end"] = 10e-6
