@@ -35,6 +35,7 @@ r_a_en low a_en 500
 r_wr high wr 500
 r_pre high pre 500
 r_go low go 500
+r_len low len 500
 r_rd0 low rd0 500
 r_rd1 low rd1 500
 r_rd2 low rd2 500
@@ -59,12 +60,12 @@ r_t6 low t6 500
 r_t7 high t7 500
 
 * macro, cmp loaded by a controller input
-xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en wr rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 pre go t0 t1 t2 t3 t4 t5 t6 t7 cmp vdda 0 vccd 0 mr_top
+xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en wr rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 pre go len t0 t1 t2 t3 t4 t5 t6 t7 cmp vdda 0 vccd 0 mr_top
 cw_cmp_load cmp 0 5f
 
 .control
 set num_threads=1
-save i(vdda) i(vccd) v(xtop.clk_a)
+save i(vdda) i(vccd) v(xtop.clk_a) v(xtop.clk_latch)
 tran 0.5n 5u 0 2n
 
 * The window is 100 clock periods, so the clock's own charge averages out.
@@ -76,10 +77,13 @@ let ipd_vccd_ua = -ivccd * 1e6
 let ipd = -ivdda * 1e6
 echo "ipd_vccd_ua = $&ipd_vccd_ua"
 
-* latch clock must stay low
+* ramp and latch clocks must stay low
 meas tran clk_a_max max v(xtop.clk_a) from=3u to=5u
 let clk_a_max_mv = clk_a_max * 1e3
 echo "clk_a_max_mv = $&clk_a_max_mv"
+meas tran clk_latch_max max v(xtop.clk_latch) from=3u to=5u
+let clk_latch_max_mv = clk_latch_max * 1e3
+echo "clk_latch_max_mv = $&clk_latch_max_mv"
 
 * A current still moving by more than 10% (or 5 nA) from the microsecond
 * before is not a power-down figure, so it is withheld.

@@ -78,6 +78,8 @@ r_a_en a_en_o a_en_i 500
 r_wr wr_o wr_i 500
 r_pre pre_o pre_i 500
 r_go go_o go_i 500
+* ramp_go enables the latch clock too
+r_len go_o len_i 500
 r_rd0 rd0_o rd0_i 500
 r_rd1 rd1_o rd1_i 500
 r_rd2 rd2_o rd2_i 500
@@ -100,7 +102,7 @@ r_trim_dac6 trim_dac6_o trim_dac6_i 500
 r_trim_dac7 trim_dac7_o trim_dac7_i 500
 
 * macro
-xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en_i wr_i rd0_i rd1_i rd2_i rd3_i rd4_i rd5_i rd6_i rd7_i rd8_i rd9_i rd10_i rd11_i pre_i go_i trim_dac0_i trim_dac1_i trim_dac2_i trim_dac3_i trim_dac4_i trim_dac5_i trim_dac6_i trim_dac7_i cmp vdda 0 vccd 0 mr_top
+xtop in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en_i wr_i rd0_i rd1_i rd2_i rd3_i rd4_i rd5_i rd6_i rd7_i rd8_i rd9_i rd10_i rd11_i pre_i go_i len_i trim_dac0_i trim_dac1_i trim_dac2_i trim_dac3_i trim_dac4_i trim_dac5_i trim_dac6_i trim_dac7_i cmp vdda 0 vccd 0 mr_top
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 """Block runs of mr_top in open loop, and the model parameters they give."""
 
+import math
 import os
 import sys
 
@@ -7,8 +8,8 @@ import numpy
 
 from measure import MeasureError, crossing_time, polyfit, read_time_points, read_wrdata
 from schedule import Schedule, T_TRACK, convert, wake
-from top_deck import (CAPTURE_INPUTS, CLOCK_NS, DeckError, control_resistors, edge_ns, prologue, run_ngspice,
-                      sources, storage_node, top_instance)
+from top_deck import (CAPTURE_INPUTS, CLOCK_NS, PLAIN_REFERENCE, DeckError, control_resistors, edge_ns,
+                      prologue, run_ngspice, sources, storage_node, top_instance)
 
 CELLS = 12
 REF_LO = 10
@@ -21,9 +22,19 @@ BUFFER_CENTRE = 0.45
 SHORT_TRIMS = [BASE_TRIM, 0x00] + [BASE_TRIM | (1 << bit) for bit in range(7)]
 FULL_COUNTS = 340
 SHORT_COUNTS = 60
-# ref_lo crosses after 6 to 22 counts over the corners, later with mismatch; the
-# first edge resets the latch
-CLOCKED_COUNTS = range(3, 32)
+
+# Calibration accepts offset codes of 4 to 32 at any trim from 1 to 254, and the
+# slope at trims 0 and 255 is 0.64 and 1.36 of the base code's (block runs at every
+# corner), so ref_lo's decision on a short ramp lies within the accepted offsets
+# scaled by those slopes. The latch is clocked over that span with a margin, since
+# every clocked count costs the latch's regeneration.
+ACCEPTED_OFFSETS = (4, 32)
+TRIM_RANGE = (0.64, 1.36)
+SPAN_MARGIN = 2
+
+# counts read around the preamp's zero crossing, before and after it
+READ_BEFORE = 2
+READ_AFTER = 3
 
 # fits skip the release's switching and kick
 FIT_FROM_S = 30e-9
@@ -50,13 +61,75 @@ def block_schedule():
     for number, code in enumerate(SHORT_TRIMS):
         schedule.set_trim(cycle, code)
         shift = CLOCK_NS * number / len(SHORT_TRIMS)
-        _, cycle = convert(schedule, cycle + T_TRACK, REF_LO, SHORT_COUNTS, shift_ns=shift,
-                           clocked=CLOCKED_COUNTS)
+        _, cycle = convert(schedule, cycle + T_TRACK, REF_LO, short_counts(), shift_ns=shift,
+                           clocked=clocked_span())
 
     # every other cell read once, for the transfer of cell, bus and buffer
     for cell in range(2, 10):
         _, cycle = convert(schedule, cycle, cell, 0)
     return schedule, edge_ns(cycle + 2)
+
+
+def nominal_share(code):
+    """Slope at a trim code over the base code's, for a DAC straight over TRIM_RANGE."""
+    low, high = TRIM_RANGE
+    return (low + (high - low) * code / 255) / (low + (high - low) * BASE_TRIM / 255)
+
+
+def clocked_span(codes=SHORT_TRIMS, offsets=ACCEPTED_OFFSETS, margin=SPAN_MARGIN):
+    """Counts of the short ramps over which the latch is clocked: ref_lo's decision
+    for every accepted offset code at any trim that calibration may commit.
+
+    Every short ramp is clocked over the same span, so that the ramps whose slopes
+    are compared see the same latch activity."""
+    earliest = min(offsets[0] * nominal_share(1) / nominal_share(code) for code in codes)
+    latest = max(offsets[1] * nominal_share(254) / nominal_share(code) for code in codes)
+    return range(max(1, math.floor(earliest) - margin), math.ceil(latest) + margin + 1)
+
+
+def short_counts():
+    """Length of the short ramps, which run past their clocked span."""
+    return max(SHORT_COUNTS, clocked_span()[-1] + 4)
+
+
+def read_window(t_zero, release, clocked):
+    """Counts of a clocked ramp whose latch decisions are read, placed around the
+    preamp's zero crossing t_zero of the ramp released at the edge release (both in s).
+
+    The counts just before and after the crossing must lie in the clocked span, or the
+    decision is out of the latch's reach."""
+    if t_zero is None or not math.isfinite(t_zero):
+        raise MeasureError(f"clocked ramp at {release:g} s: no preamp zero crossing")
+    count = math.floor((t_zero - release) / (CLOCK_NS * 1e-9))
+    if count - 1 < clocked[0] or count + 1 > clocked[-1]:
+        raise MeasureError(f"clocked ramp at {release:g} s: preamp crossing in count {count}, "
+                           f"outside the clocked span {clocked[0]} to {clocked[-1]}")
+    return range(max(count - READ_BEFORE, clocked[0]), min(count + READ_AFTER, clocked[-1]) + 1)
+
+
+def decision_bound(t_zero, release, clocked, decided):
+    """Delays of the latch's sampling after its edge that one clocked ramp allows, as
+    (low, high) in s, or None where it decided at the first count read or at none.
+    decided(count) tells whether cmp had flipped after the edge of that count."""
+    counts = read_window(t_zero, release, clocked)
+    seen = [bool(decided(count)) for count in counts]
+    if seen[0] or True not in seen:
+        return None
+    edge = release + counts[seen.index(True)] * CLOCK_NS * 1e-9
+    return t_zero - edge, t_zero - edge + CLOCK_NS * 1e-9
+
+
+def offset_reach(slopes, codes=SHORT_TRIMS):
+    """Lowest and highest offset codes whose decisions the clocked spans read at every
+    short code, with the calibration at any trim from 1 to 254 of the slope table."""
+    slowest = min(slopes[1:255])
+    fastest = max(slopes[1:255])
+    if not slowest > 0:
+        raise MeasureError("offset reach: a slope of the table is not positive")
+    span = clocked_span(codes)
+    low = max((span[0] + 1) * slopes[code] / slowest for code in codes)
+    high = min(span[-1] * slopes[code] / fastest for code in codes)
+    return low, high
 
 
 def slope_schedule(codes):
@@ -80,7 +153,7 @@ def probes():
     return names + [f"v({storage_node(k)})" for k in range(CELLS)]
 
 
-def write_deck(folder, schedule, stop_ns, name="blocks"):
+def write_deck(folder, schedule, stop_ns, name="blocks", reference=PLAIN_REFERENCE):
     signals = " ".join(probes())
     control = f"""
 .control
@@ -95,11 +168,11 @@ wrdata {name}.txt {signals}
 .endc
 .end
 """
-    # the clock runs only where the latch's decisions are wanted: running throughout,
-    # it took ten times the time points, and moved the ramps and crossings by under
-    # 0.12 count (tt, schematic)
+    # The clock and the latch enable run only where the latch's decisions are wanted:
+    # with the clock running throughout, the block run took 242,667 time points against
+    # 42,720, and the slope runs 405,350 against 23,319 (tt, extracted core).
     deck = (prologue("modramp block runs: mr_top in open loop", folder)
-            + sources(clock=schedule.clock()) + "\n" + schedule.sources() + control_resistors()
+            + sources(clock=schedule.clock(), reference=reference) + "\n" + schedule.sources() + control_resistors()
             + top_instance() + control)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -331,15 +404,11 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
     for entry in ramps:
         if not entry["clocked"]:
             continue
-
-        # the kick keeps the ramp below the buffer output at the first edge
-        seen = [at(cmp, edge_ns(entry["release"] + count) * 1e-9 + 15e-9) > threshold
-                for count in entry["clocked"]]
-        # a ramp that decides at its first clocked edge or not at all bounds nothing
-        if seen[0] or True not in seen:
-            continue
-        decided = edge_ns(entry["release"] + entry["clocked"][seen.index(True)]) * 1e-9
-        bounds.append((entry["t_zero"] - decided, entry["t_zero"] - decided + CLOCK_NS * 1e-9))
+        release = edge_ns(entry["release"]) * 1e-9
+        bound = decision_bound(entry["t_zero"], release, entry["clocked"],
+                               lambda count: at(cmp, release + count * CLOCK_NS * 1e-9 + 15e-9) > threshold)
+        if bound is not None:
+            bounds.append(bound)
     if len(bounds) < 5:
         raise MeasureError(f"block run: only {len(bounds)} clocked ramps decided in their window")
     aperture, window, misses = latch_aperture(bounds)
@@ -380,6 +449,8 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
                                                           entry["level"] + comp_offset)
         crossing_errors.append((modelled - entry["t_zero"]) / 20e-9)
 
+    step_min, step_max = step_spread(slopes)
+    reach = offset_reach(slopes)
     figures = {
         "pedestal_block_mv": (held[1] - inputs[1]) * 1e3,
         "slope_untrimmed_share": 0.3 / NOMINAL_SLOPE / (
@@ -392,9 +463,11 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         "latch_window_ns": window * 1e9,
         "latch_misses": misses,
         "buffer_offset_lo_uv": (vbuf_read[REF_LO] - bus_read[REF_LO]) * 1e6,
+        "clocked_offset_low": reach[0],
+        "clocked_offset_high": reach[1],
         "trim_reversals": sum(1 for code in range(255) if slopes[code + 1] <= slopes[code]),
-        "trim_step_min": step_spread(slopes)[0],
-        "trim_step_max": step_spread(slopes)[1],
+        "trim_step_min": step_min,
+        "trim_step_max": step_max,
         "trim_range_low": slopes[0] / base_slope,
         "trim_range_high": slopes[255] / base_slope,
         "block_tranpoints": read_time_points(os.path.join(folder, "blocks.log")),
@@ -410,21 +483,21 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {value:.12e}\n")
 
 
-def run(folder, timeout_s):
+def run(folder, timeout_s, reference=PLAIN_REFERENCE):
     """Block run, fits and parameter file; returns the parameters and figures."""
     schedule, stop_ns = block_schedule()
-    deck = write_deck(folder, schedule, stop_ns)
+    deck = write_deck(folder, schedule, stop_ns, reference=reference)
     run_ngspice(deck, os.path.join(folder, "blocks.log"), timeout_s)
     parameters, figures = extract(folder, schedule)
     write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
     return parameters, figures
 
 
-def measure_slopes(folder, codes, parameters, timeout_s):
+def measure_slopes(folder, codes, parameters, timeout_s, reference=PLAIN_REFERENCE):
     """Slopes of full ramps at the codes given, with the ramp shape of the block run."""
     values = dict(parameters)
     schedule, stop_ns = slope_schedule(codes)
-    deck = write_deck(folder, schedule, stop_ns, name="slopes")
+    deck = write_deck(folder, schedule, stop_ns, name="slopes", reference=reference)
     run_ngspice(deck, os.path.join(folder, "slopes.log"), timeout_s)
     data = read_wrdata(os.path.join(folder, "slopes.txt"), ["time", "v(xtop.ramp)"])
     time, ramp = data["time"], data["v(xtop.ramp)"]

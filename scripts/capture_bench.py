@@ -13,12 +13,12 @@ import sys
 
 import blocks
 from measure import (LSB, MeasureError, analysis_temperatures, average, code_error_lsb,
-                     crossing_time, pin_charge, read_events, read_time_points, read_wrdata,
-                     ramp_wake_error_pct, settle_time, value_at, worst)
+                     crossing_time, falling_edge, pin_charge, pin_error_lsb, read_events,
+                     read_time_points, read_wrdata, ramp_wake_error_pct, settle_time, value_at, worst)
 from schedule import CAPTURE_NS, RELEASE_NS
-from top_deck import (CAPTURE_INPUTS, CLOCK_NS, CONTROLS, REFERENCE_SOURCE, ROOT, DeckError,
-                      control_resistors, prologue, run_ngspice, sources, storage_node, top_instance,
-                      use_reference_source)
+from top_deck import (CAPTURE_INPUTS, CAPTURE_OPTIONS, CLOCK_NS, CONTROLS, PLAIN_REFERENCE, ROOT, DeckError,
+                      ReferenceSource, control_resistors, held_levels, prologue, run_ngspice, sources,
+                      storage_node, top_instance)
 
 REF_LO, REF_HI = 10, 11
 CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": REF_LO}
@@ -26,7 +26,7 @@ COMPARED = (0, 1, REF_LO, REF_HI)
 STEP_V = 0.15
 
 # largest source impedance of each reference pin, with its decoupling
-DRIFT_SOURCE = (10e3, 100e-12)
+DRIFT_SOURCE = ReferenceSource(10e3, 100e-12)
 TIMEOUT_S = 100 * 60
 
 
@@ -82,7 +82,7 @@ def codes_to_measure(model, events):
     return needed
 
 
-def calibrated_model(folder, mode, chan_en, parameters, figures):
+def calibrated_model(folder, mode, chan_en, parameters, figures, reference=PLAIN_REFERENCE):
     """The model's calibration, with full ramps measured at every code it leans on."""
     measured = {}
     figures["slope_tranpoints"] = 0
@@ -92,7 +92,7 @@ def calibrated_model(folder, mode, chan_en, parameters, figures):
         if needed <= set(measured):
             return model, events, parameters
         codes = sorted(needed | set(measured))
-        fresh, points = blocks.measure_slopes(folder, codes, parameters, TIMEOUT_S)
+        fresh, points = blocks.measure_slopes(folder, codes, parameters, TIMEOUT_S, reference)
         measured.update(fresh)
         figures["slope_tranpoints"] += points
         parameters, figures["superposition_err_pct"] = blocks.apply_slopes(parameters, measured)
@@ -112,7 +112,7 @@ def drift_temperature(corner_temp):
     return -40.0 if corner_temp >= 85 else 85.0
 
 
-def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None):
+def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None, reference=PLAIN_REFERENCE):
     """The macro with its controller in d_cosim, codes loaded in power-down."""
     vdda, vccd = "{vdd}", "{vddd}"
     if step:
@@ -141,14 +141,14 @@ def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None):
                        + [f"offset{bit}" for bit in reversed(range(8))])
     driven = " ".join(f"d_{name}" for name in CONTROLS)
     driven_nodes = " ".join(f"{name}_o" for name in CONTROLS)
-    probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)", "v(vref_hi)", "i(vdda)",
-               "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]"]
+    probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)", "v(vref_hi)", "v(xtop.wr_a)",
+               "i(vdda)", "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]"]
               + [f"v({storage_node(k)})" for k in range(10)])
     saved = " ".join(probes)
     written = " ".join(probe if not probe.startswith("@") else "ibias" for probe in probes)
 
-    deck = prologue("modramp capture: codes from the model, wake and capture", folder)
-    deck += sources(vdda=vdda, vccd=vccd) + f"""
+    deck = prologue("modramp capture: codes from the model, wake and capture", folder, CAPTURE_OPTIONS)
+    deck += sources(vdda=vdda, vccd=vccd, reference=reference) + held_levels() + f"""
 * controller inputs
 vhigh high 0 {{vddd}}
 vlow low 0 0
@@ -167,7 +167,9 @@ actrl [{digital}] [{outputs}] ctrl
 
 adac [{driven}] [{driven_nodes}] dac
 .model dac dac_bridge(out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p)
-""" + control_resistors() + top_instance() + f"""
+
+* ramp_go enables the latch clock too
+""" + control_resistors(latch_enable="go") + top_instance() + f"""
 .control
 set num_threads=1
 save {saved}
@@ -203,67 +205,107 @@ def first_by_cell(events, kind, after_ns):
     return found
 
 
-def capture_figures(folder, events, trim, offset, chan_en):
-    data = read_wrdata(os.path.join(folder, "capture.txt"),
-                       ["time", "v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)",
-                        "v(vref_hi)", "i(vdda)", "ibias"]
-                       + [f"v({storage_node(k)})" for k in range(10)])
-    time = data["time"]
-    release = RELEASE_NS * 1e-9
+def conversions(events, chan_en):
+    """Each enabled cell's first code and raw count after the release."""
     codes = first_by_cell(events, "code", RELEASE_NS)
+    raws = first_by_cell(events, "raw", RELEASE_NS)
     expected = [k for k in range(12) if chan_en >> k & 1]
-    missing = [k for k in expected if k not in codes]
+    missing = [k for k in expected if k not in codes or k not in raws]
     if missing:
         raise MeasureError(f"no code of cell {missing} after the release")
+    return codes, raws
 
+
+def code_figures(codes, chan_en):
+    """Conversion errors of the checked inputs and of the rails."""
     figures = {}
     for name, cell in CHECKED.items():
         figures[name] = code_error_lsb(codes[cell]["code"], CAPTURE_INPUTS[cell])
     figures["err_max_lsb"] = worst((figures[name] for name in CHECKED), "errors")
     figures["err_rails_lsb"] = worst((code_error_lsb(codes[k]["code"], CAPTURE_INPUTS[k])
-                                      for k in expected if k < 10), "rail errors")
-    figures["first_code_us"] = min(e["time_ns"] for e in codes.values()) / 1e3 - RELEASE_NS / 1e3
+                                      for k in range(10) if chan_en >> k & 1), "rail errors")
+    return figures
 
-    # every rail holds its own input just after the sample
-    samples = [e["time_ns"] for e in events if e["kind"] == "wr_fall" and e["time_ns"] > RELEASE_NS]
-    if not samples:
-        raise MeasureError("no sample after the release")
-    t_held = samples[0] * 1e-9 + 100e-9
-    held = [value_at(time, data[f"v({storage_node(k)})"], t_held) for k in range(10)]
-    figures["cells_sampled"] = sum(1 for k in range(10)
-                                   if abs(held[k] - CAPTURE_INPUTS[k]) <= 6 * LSB)
-    figures["trim_held"] = int(all(e["trim"] == trim and e["offset"] == offset
-                                   for e in codes.values()))
-    figures["pedestal_mv"] = (held[1] - CAPTURE_INPUTS[1]) * 1e3
 
-    # charge that each reference pin takes per conversion, from the sample to the last reset
-    t_last = max(e["time_ns"] for e in codes.values()) * 1e-9 + 200e-9
-    for name, cell in (("ref_lo", REF_LO), ("ref_hi", REF_HI)):
-        charge = pin_charge(time, data[f"v(v{name})"], CAPTURE_INPUTS[cell],
-                            REFERENCE_SOURCE["resistance"], REFERENCE_SOURCE["decoupling"],
-                            samples[0] * 1e-9, t_last)
-        figures[f"{name}_charge_pc"] = charge / len(codes) * 1e12
+def pin_figures(time, wr, ref_lo, ref_hi, after):
+    """Each reference pin against its source at the sampling edge (wr falling), in LSB,
+    and the larger magnitude of the two."""
+    sample = falling_edge(time, wr, after)
+    low = pin_error_lsb(time, ref_lo, CAPTURE_INPUTS[REF_LO], sample)
+    high = pin_error_lsb(time, ref_hi, CAPTURE_INPUTS[REF_HI], sample)
+    return {"ref_lo_pin_err_lsb": low, "ref_hi_pin_err_lsb": high,
+            "pin_err_lsb": max(abs(low), abs(high))}
 
-    # bias within 5% of its final value
-    figures["bias_up_us"] = settle_time(time, data["ibias"], release, release + 3e-6,
-                                        release + 4e-6, 0.05) * 1e6
 
-    # analog supply current while converting
-    figures["iavdd_ua"] = -average(time, data["i(vdda)"], release + 1.5e-6, release + 12e-6) * 1e6
-
-    # the first ramp after the wake against the last ramp, both at the loaded trim
+def capture_figures(folder, events, codes, raws, trim, offset, reference):
+    """Figures of the transistor capture beside its codes. Each is measured on its own,
+    so that one that cannot be measured leaves the others; returns the figures and the
+    reasons of those that failed."""
+    data = read_wrdata(os.path.join(folder, "capture.txt"),
+                       ["time", "v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)",
+                        "v(vref_hi)", "v(xtop.wr_a)", "i(vdda)", "ibias"]
+                       + [f"v({storage_node(k)})" for k in range(10)])
+    time = data["time"]
+    release = RELEASE_NS * 1e-9
     ramp = data["v(xtop.ramp)"]
-    figures["ramp_wake_err_pct"] = ramp_wake_error_pct(
-        crossing_time(time, ramp, 0.25, after=release), crossing_time(time, ramp, 0.60, after=release),
-        crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))
+    figures, failed = {}, {}
 
-    # buffer offset on ref_lo's read, at the end of its settling, where the block run takes it
-    raws = first_by_cell(events, "raw", RELEASE_NS)
-    t_release_lo = (raws[REF_LO]["time_ns"] - (raws[REF_LO]["raw"] + 1) * CLOCK_NS) * 1e-9
-    t_settled = t_release_lo - 1e-9
-    figures["buffer_offset_lo_uv"] = (value_at(time, data["v(xtop.vbuf)"], t_settled)
-                                      - value_at(time, data["v(xtop.bus)"], t_settled)) * 1e6
-    return figures, codes, raws
+    def sample_ns():
+        samples = [e["time_ns"] for e in events if e["kind"] == "wr_fall" and e["time_ns"] > RELEASE_NS]
+        if not samples:
+            raise MeasureError("no sample after the release")
+        return samples[0]
+
+    def held_cells():
+        # every rail holds its own input just after the sample
+        t_held = sample_ns() * 1e-9 + 100e-9
+        held = [value_at(time, data[f"v({storage_node(k)})"], t_held) for k in range(10)]
+        return {"cells_sampled": sum(1 for k in range(10) if abs(held[k] - CAPTURE_INPUTS[k]) <= 6 * LSB),
+                "pedestal_mv": (held[1] - CAPTURE_INPUTS[1]) * 1e3}
+
+    def pins():
+        return pin_figures(time, data["v(xtop.wr_a)"], data["v(vref_lo)"], data["v(vref_hi)"], release)
+
+    def charge():
+        # charge that each reference pin takes per conversion, from the sample to the last reset
+        t_last = max(e["time_ns"] for e in codes.values()) * 1e-9 + 200e-9
+        found = {}
+        for name, cell in (("ref_lo", REF_LO), ("ref_hi", REF_HI)):
+            taken = pin_charge(time, data[f"v(v{name})"], CAPTURE_INPUTS[cell], reference.resistance,
+                               reference.decoupling, sample_ns() * 1e-9, t_last)
+            found[f"{name}_charge_pc"] = taken / len(codes) * 1e12
+        return found
+
+    def bias():
+        # within 5% of its final value
+        return {"bias_up_us": settle_time(time, data["ibias"], release, release + 3e-6,
+                                          release + 4e-6, 0.05) * 1e6}
+
+    def supply():
+        # analog supply current while converting
+        return {"iavdd_ua": -average(time, data["i(vdda)"], release + 1.5e-6, release + 12e-6) * 1e6}
+
+    def ramp_wake():
+        # the first ramp after the wake against the last ramp, both at the loaded trim
+        return {"ramp_wake_err_pct": ramp_wake_error_pct(
+            crossing_time(time, ramp, 0.25, after=release), crossing_time(time, ramp, 0.60, after=release),
+            crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))}
+
+    def buffer_offset():
+        # on ref_lo's read, at the end of its settling, where the block run takes it
+        t_release_lo = (raws[REF_LO]["time_ns"] - (raws[REF_LO]["raw"] + 1) * CLOCK_NS) * 1e-9
+        t_settled = t_release_lo - 1e-9
+        return {"buffer_offset_lo_uv": (value_at(time, data["v(xtop.vbuf)"], t_settled)
+                                        - value_at(time, data["v(xtop.bus)"], t_settled)) * 1e6}
+
+    figures["trim_held"] = int(all(e["trim"] == trim and e["offset"] == offset for e in codes.values()))
+    figures["first_code_us"] = min(e["time_ns"] for e in codes.values()) / 1e3 - RELEASE_NS / 1e3
+    for measure in (pins, held_cells, charge, bias, supply, ramp_wake, buffer_offset):
+        try:
+            figures.update(measure())
+        except MeasureError as error:
+            failed[measure.__name__] = str(error)
+    return figures, failed
 
 
 def main():
@@ -285,8 +327,9 @@ def main():
     stop_ns = RELEASE_NS + (45e3 if rails else 18e3)
 
     temp = None
+    reference = PLAIN_REFERENCE
     if options.drift:
-        use_reference_source(*DRIFT_SOURCE)
+        reference = DRIFT_SOURCE
         if "SIGNOFF_TEMP" not in os.environ:
             print("capture: SIGNOFF_TEMP is not set", file=sys.stderr)
             return 1
@@ -296,24 +339,22 @@ def main():
             temp = float(os.environ["SIGNOFF_CAPTURE_TEMP"])
 
     try:
-        parameters, block_figures = blocks.run(folder, TIMEOUT_S)
+        parameters, block_figures = blocks.run(folder, TIMEOUT_S, reference)
         model, model_events, parameters = calibrated_model(folder, "cal", chan_en, parameters,
-                                                           block_figures)
+                                                           block_figures, reference)
         if not model["cal_done"]:
             raise BenchError("the model's calibration failed (cal_fail)")
         trim, offset = int(model["trim"]), int(model["offset"])
 
-        deck = capture_deck(folder, trim, offset, chan_en, stop_ns, options.step, temp)
+        deck = capture_deck(folder, trim, offset, chan_en, stop_ns, options.step, temp, reference)
         run_ngspice(deck, os.path.join(folder, "capture.log"), TIMEOUT_S)
         ran_at = analysis_temperatures(os.path.join(folder, "capture.log"))[-1]
         if temp is not None and abs(ran_at - temp) > 1e-6:
             raise BenchError(f"the capture ran at {ran_at:g} C, not at {temp:g} C")
         events = read_events(os.path.join(folder, "cosim_events.txt"))
-        figures, codes, raws = capture_figures(folder, events, trim, offset, chan_en)
+        codes, raws = conversions(events, chan_en)
+        figures = code_figures(codes, chan_en)
         figures["capture_temp_c"] = ran_at
-        if not options.drift:
-            figures["draw_match_uv"] = abs(figures["buffer_offset_lo_uv"]
-                                           - block_figures["buffer_offset_lo_uv"])
 
         # the model's capture beside the transistors'
         release_model = next(e["time_ns"] for e in model_events if e["kind"] == "release")
@@ -329,6 +370,7 @@ def main():
         print(f"capture: {error!r}", file=sys.stderr)
         return 1
 
+    # codes first, so that they stand whatever a later measurement does
     for name, value in parameters:
         if not name.startswith("ramp_slope_"):
             print(f"model_{name} = {value:.6g}")
@@ -338,8 +380,6 @@ def main():
     print(f"model_cal_us = {model['cal_us']:.6g}")
     print(f"trim = {trim}")
     print(f"offset = {offset}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     for k in sorted(codes):
         print(f"code_{k} = {codes[k]['code']}")
     for k in sorted(raws):
@@ -347,6 +387,24 @@ def main():
     for k in COMPARED:
         print(f"model_code_{k} = {model_codes[k]['code']}")
         print(f"model_raw_{k} = {model_raws[k]['raw']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    # A figure that cannot be measured is left out, so that its row fails, and the
+    # codes and the other figures still stand.
+    try:
+        measured, failed = capture_figures(folder, events, codes, raws, trim, offset, reference)
+    except MeasureError as error:
+        print(f"capture: no capture figures: {error}", file=sys.stderr)
+        return 0
+    if not options.drift and "buffer_offset_lo_uv" in measured:
+        measured["draw_match_uv"] = abs(measured["buffer_offset_lo_uv"]
+                                        - block_figures["buffer_offset_lo_uv"])
+    for name, value in measured.items():
+        print(f"{name} = {value:.6g}")
+    for name, reason in failed.items():
+        print(f"capture: {name} not measured: {reason}", file=sys.stderr)
     return 0
 
 

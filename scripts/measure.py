@@ -333,6 +333,19 @@ def analysis_temperatures(path):
     return [parse_number(text, f"{path}: analysis temperature") for text in found]
 
 
+def falling_edge(time, values, after):
+    """Time at which a logic node falls through half the level it has at 'after'."""
+    high = value_at(time, values, after)
+    if not high > 0:
+        raise MeasureError(f"falling edge: the node is at {high:g} V at {after:g} s, not high")
+    return crossing_time(time, values, 0.5 * high, rising=False, after=after)
+
+
+def pin_error_lsb(time, pin, source_v, when):
+    """A pin's voltage against its source at one time, in LSB (positive when the pin is high)."""
+    return (value_at(time, pin, when) - source_v) / LSB
+
+
 def pin_charge(time, pin, source_v, resistance, decoupling, t_from, t_to):
     """Charge that a pin draws from its source between two times: the current through
     the source resistance, plus what the decoupling capacitor gave up."""

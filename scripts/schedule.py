@@ -1,6 +1,6 @@
 """The controller's analog sequence as timed levels, for runs without the controller."""
 
-from top_deck import BRIDGE_DELAY_NS, CONTROLS, EDGE_NS, DeckError, edge_ns
+from top_deck import BRIDGE_DELAY_NS, CLOCK_NS, CONTROLS, EDGE_NS, LATCH_ENABLE, DeckError, edge_ns
 
 # controller timing, in cycles
 T_WAKE = 50
@@ -14,12 +14,14 @@ RELEASE_NS = edge_ns(RELEASE_EDGE) - 5.0
 CAPTURE_NS = edge_ns(RELEASE_EDGE + 1) + 5.0
 START_EDGE = RELEASE_EDGE + 2
 
+SCHEDULED = CONTROLS + [LATCH_ENABLE]
+
 
 class Schedule:
     """Levels of the controller outputs, changed at rising clock edges."""
 
     def __init__(self):
-        self.levels = {name: [(0.0, 0)] for name in CONTROLS}
+        self.levels = {name: [(0.0, 0)] for name in SCHEDULED}
         self.set_now("wr", 1)
         self.set_now("pre", 1)
         self.trim = 0x80
@@ -70,7 +72,7 @@ class Schedule:
         return "pwl(" + " ".join(points) + ")"
 
     def sources(self):
-        return "\n".join(f"v_{name} {name}_o 0 {self.pwl(name)}" for name in CONTROLS) + "\n"
+        return "\n".join(f"v_{name} {name}_o 0 {self.pwl(name)}" for name in SCHEDULED) + "\n"
 
 
 def wake(schedule):
@@ -87,7 +89,7 @@ def convert(schedule, cycle, cell, counts, trim=None, shift_ns=0.0, clocked=None
     Returns the edge of the ramp's release and the edge at which the next step may start.
     With counts 0 the cell is only read, for T_SETTLE cycles. shift_ns delays the
     release after its clock edge, and the latch is clocked at the edges of the ramp
-    given by clocked, a range of counts."""
+    given by clocked, a range of counts, by the latch enable."""
     if trim is not None:
         schedule.set_trim(cycle, trim)
     settle = cycle + T_PRE
@@ -99,6 +101,16 @@ def convert(schedule, cycle, cell, counts, trim=None, shift_ns=0.0, clocked=None
         schedule.set(release, "go", 1, time_ns=edge_ns(release) + BRIDGE_DELAY_NS + shift_ns)
         schedule.set(end, "go", 0)
         if clocked:
+            if list(clocked) != list(range(clocked[0], clocked[-1] + 1)):
+                raise DeckError(f"clocked counts {clocked} are not consecutive")
+            if not (0 < clocked[0] and clocked[-1] < counts):
+                raise DeckError(f"clocked counts {clocked[0]} to {clocked[-1]} leave the ramp of {counts}")
+
+            # the enable changes while the clock is low, so every clocked edge is whole
+            schedule.set(release, LATCH_ENABLE, 1,
+                         time_ns=edge_ns(release + clocked[0]) - CLOCK_NS / 4)
+            schedule.set(release, LATCH_ENABLE, 0,
+                         time_ns=edge_ns(release + clocked[-1]) + CLOCK_NS * 3 / 4)
             schedule.clock_edges += [release + count for count in clocked]
     schedule.set(end, f"rd{cell}", 0)
     schedule.set(end, "pre", 1)

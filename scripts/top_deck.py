@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from typing import NamedTuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_NS = 20.0
@@ -10,13 +11,17 @@ FIRST_EDGE_NS = 5.0
 BRIDGE_DELAY_NS = 0.05
 EDGE_NS = 0.1
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_2"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_2",
+             "sky130_fd_sc_hd__and3_2"]
 
 # rails on their pattern, then ref_lo and ref_hi
 CAPTURE_INPUTS = [0.8, 0.5, 0.25, 0.3214, 0.3929, 0.4643, 0.5357, 0.6071, 0.6786, 0.75, 0.2, 0.8]
 
 CONTROLS = (["a_en", "wr", "pre", "go"] + [f"rd{k}" for k in range(12)]
             + [f"trim_dac{k}" for k in range(8)])
+
+# enables the latch clock; the controller drives it from ramp_go
+LATCH_ENABLE = "len"
 
 
 class DeckError(Exception):
@@ -48,6 +53,16 @@ def kit_cells(names=KIT_CELLS):
 # trapezoidal steps the capture stopped at ff_hot 1.5 ns after the start, with its
 # timestep too small at vccd, as the controller's first outputs arrived.
 OPTIONS = "klu bypass=1 reltol=1e-4 method=gear"
+
+# Source stepping where the first Newton solve of an operating point fails. At ff and
+# -40 C the capture's first solve failed, dynamic gmin stepping failed, and true gmin
+# stepping ended with every pin about half way to its source (vref_hi at 0.1 V behind
+# 10 kOhm and 100 pF), which ngspice took as the operating point.
+#
+# The capture runs at reltol 5e-5 with chgtol 1e-13, 38 % fewer time points. Against
+# runs at reltol 1e-5 it agreed on all 28 raw counts of tt, ss_cold and five seeds,
+# where reltol 1e-4 alone agreed on 25 (the circuit of 1ba9eb7, extracted core).
+CAPTURE_OPTIONS = "klu bypass=1 reltol=5e-5 chgtol=1e-13 method=gear gminsteps=0"
 
 
 def prologue(title, folder, options=OPTIONS):
@@ -83,27 +98,30 @@ def storage_node(cell):
     return f"xtop.xcore.xc{cell}_s" if core_is_drawn() else f"xtop.xcore.xc{cell}.s"
 
 
-# Reference pins as the system drives them: series resistance and decoupling at the
-# pin (none, or the largest source impedance that the datasheet allows).
-REFERENCE_SOURCE = {"resistance": 1e3, "decoupling": 0.0}
+class ReferenceSource(NamedTuple):
+    """Reference pins as the system drives them: series resistance and decoupling at the pin."""
+    resistance: float
+    decoupling: float
 
 
-def use_reference_source(resistance, decoupling):
-    REFERENCE_SOURCE.update(resistance=resistance, decoupling=decoupling)
+PLAIN_REFERENCE = ReferenceSource(1e3, 0.0)
 
 
-def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True):
+def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True,
+            reference=PLAIN_REFERENCE):
     """Supplies, and the rails, references and clock through their source impedance."""
     if len(inputs) != 12:
         raise DeckError(f"{len(inputs)} input levels, not 12")
+    if not reference.resistance > 0 or reference.decoupling < 0:
+        raise DeckError(f"reference source {reference} is not a resistance and a decoupling")
     names = [f"in{k}" for k in range(10)] + ["vref_lo", "vref_hi"]
     lines = [f"vdda vdda 0 {vdda}", f"vccd vccd 0 {vccd}", ""]
     for name, level in zip(names, inputs):
         lines.append(f"v_{name} {name}_src 0 {level}")
         if name.startswith("vref"):
-            lines.append(f"r_{name} {name}_src {name} {REFERENCE_SOURCE['resistance']:g}")
-            if REFERENCE_SOURCE["decoupling"]:
-                lines.append(f"c_{name} {name} 0 {REFERENCE_SOURCE['decoupling']:g}")
+            lines.append(f"r_{name} {name}_src {name} {reference.resistance:g}")
+            if reference.decoupling:
+                lines.append(f"c_{name} {name} 0 {reference.decoupling:g}")
         else:
             lines.append(f"r_{name} {name}_src {name} 1k")
     wave = clock if isinstance(clock, str) else "pulse(0 {vddd} 5n 100p 100p 9.9n 20n)" if clock else "0"
@@ -111,15 +129,33 @@ def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True):
     return "\n".join(lines) + "\n"
 
 
-def control_resistors():
-    """Controller outputs reach the macro's interface drivers through 500 ohm."""
-    return "\n".join(f"r_{name} {name}_o {name}_i 500" for name in CONTROLS) + "\n"
+def held_levels(inputs=CAPTURE_INPUTS):
+    """Initial levels of the nodes that power-down holds but a deck's first solve leaves
+    floating: every storage node at its input and the bus at vref_lo.
+
+    The controller's outputs start low in d_cosim, so at t = 0 wr and pre are open,
+    the storage nodes and the bus float, and the operating point put them near 0.27 V.
+    Once wr closed, ref_hi's cell pulled its pin 2.2 LSB low behind 10 kOhm and 100 pF,
+    still 0.3 LSB at the sample. A .nodeset did not move them, a .ic (without uic)
+    does."""
+    if len(inputs) != 12:
+        raise DeckError(f"{len(inputs)} input levels, not 12")
+    levels = [(storage_node(k), level) for k, level in enumerate(inputs)] + [("xtop.bus", inputs[10])]
+    return "".join(f".ic v({node})={level:g}\n" for node, level in levels)
+
+
+def control_resistors(latch_enable=LATCH_ENABLE):
+    """Controller outputs reach the macro's interface drivers through 500 ohm. The latch
+    enable has its own resistor from the output named by latch_enable (go in a capture)."""
+    lines = [f"r_{name} {name}_o {name}_i 500" for name in CONTROLS]
+    lines.append(f"r_{LATCH_ENABLE} {latch_enable}_o {LATCH_ENABLE}_i 500")
+    return "\n".join(lines) + "\n"
 
 
 def top_instance():
     """mr_top, the one instance with devices in every deck that shares a mismatch draw."""
     pins = ([f"in{k}" for k in range(10)] + ["vref_lo", "vref_hi", "clk", "a_en_i", "wr_i"]
-            + [f"rd{k}_i" for k in range(12)] + ["pre_i", "go_i"]
+            + [f"rd{k}_i" for k in range(12)] + ["pre_i", "go_i", f"{LATCH_ENABLE}_i"]
             + [f"trim_dac{k}_i" for k in range(8)] + ["cmp", "vdda", "0", "vccd", "0"])
     return "xtop " + " ".join(pins) + " mr_top\n"
 

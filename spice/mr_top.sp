@@ -1,6 +1,6 @@
 * modramp analog top: core, ramp, comparator, bias and the controller interface
 
-.subckt mr_top in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en wr rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 pre go t0 t1 t2 t3 t4 t5 t6 t7 cmp vdda vssa vccd vssd
+.subckt mr_top in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi clk a_en wr rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 pre go len t0 t1 t2 t3 t4 t5 t6 t7 cmp vdda vssa vccd vssd
 
 * interface drivers on the controller supply
 xd_wr wr vssd vssd vccd vccd wr_a sky130_fd_sc_hd__buf_2
@@ -29,25 +29,33 @@ xd_t7 t7 vssd vssd vccd vccd t7_a sky130_fd_sc_hd__buf_2
 xd_pd a_en vssd vssd vccd vccd pd_a sky130_fd_sc_hd__inv_2
 xd_cmp cmp_a vssd vssd vccd vccd cmp sky130_fd_sc_hd__buf_2
 
-* latch clock, held low while the analog blocks are powered down
+* ramp clock, held low while the analog blocks are powered down
 xd_clk clk a_en vssd vssd vccd vccd clk_a sky130_fd_sc_hd__and2_2
 
 xbias pd_a ib_buf ib_comp ib_ramp vdda vssa mr_bias
 xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi wr_a rd0_a rd1_a rd2_a rd3_a rd4_a rd5_a rd6_a rd7_a rd8_a rd9_a rd10_a rd11_a pre_a pd_a ib_buf vbuf bus vdda vssa mr_core
 xramp vref_lo vref_hi go_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a vi vi ramp ib_ramp pd_a vdda vssa mr_ramp
-xcomp ramp vbuf clk_a cmp_a ib_comp pd_a vdda vssa mr_comp
+xcomp ramp vbuf clk_latch cmp_a ib_comp pd_a vdda vssa mr_comp
 
 * vbuf hold capacitor, limits the buffer's noise bandwidth
 xcvbuf vbuf vssa sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+
+* Latch clock, held low between ramps too, since the regenerating latch costs
+* most of a capture's time points. These cells come last, so that the blocks
+* above keep their mismatch draws.
+xd_len len vssd vssd vccd vccd len_a sky130_fd_sc_hd__buf_2
+xd_clk_latch clk a_en len_a vssd vssd vccd vccd clk_latch sky130_fd_sc_hd__and3_2
 
 * estimated wire loads
 cw_ramp ramp vssa 20f
 cw_vbuf vbuf vssa 20f
 cw_clk clk_a vssa 10f
+cw_clk_latch clk_latch vssa 10f
 cw_cmp cmp_a vssa 5f
 cw_wr wr_a vssa 5f
 cw_pre pre_a vssa 5f
 cw_go go_a vssa 5f
+cw_len len_a vssa 5f
 cw_rd0 rd0_a vssa 5f
 cw_rd1 rd1_a vssa 5f
 cw_rd2 rd2_a vssa 5f

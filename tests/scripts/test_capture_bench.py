@@ -1,0 +1,200 @@
+import os
+import tempfile
+import unittest
+
+import numpy
+
+from helpers import write
+
+import capture_bench
+import top_deck
+from measure import LSB, MeasureError, falling_edge, pin_error_lsb
+from schedule import RELEASE_NS
+
+TIME = numpy.linspace(0, 20e-6, 20001)
+SAMPLE = 3.0e-6
+
+
+def wr_wave(fall=SAMPLE, high=1.8):
+    return numpy.where(TIME < fall, high, 0.0)
+
+
+class PinErrorTest(unittest.TestCase):
+    def test_sign(self):
+        pin = numpy.full_like(TIME, 0.2 + LSB)
+        self.assertAlmostEqual(pin_error_lsb(TIME, pin, 0.2, SAMPLE), 1.0)
+        self.assertAlmostEqual(pin_error_lsb(TIME, pin - 2 * LSB, 0.2, SAMPLE), -1.0)
+
+    def test_falling_edge_at_half_level(self):
+        ramp = numpy.clip(1.65 - (TIME - SAMPLE) / 1e-9 * 1.65, 0, 1.65)
+        self.assertAlmostEqual(falling_edge(TIME, ramp, 1e-6), SAMPLE + 0.5e-9, delta=1e-12)
+
+    def test_edge_needs_a_high_node(self):
+        with self.assertRaises(MeasureError):
+            falling_edge(TIME, numpy.zeros_like(TIME), 1e-6)
+
+    def test_no_fall_fails(self):
+        with self.assertRaises(MeasureError):
+            falling_edge(TIME, numpy.full_like(TIME, 1.8), 1e-6)
+
+
+class PinFiguresTest(unittest.TestCase):
+    def pins(self, low_error, high_error, settle_at=None):
+        """Both pins off their sources by some LSB; settled only from settle_at, if given."""
+        low = numpy.full_like(TIME, 0.2 + low_error * LSB)
+        high = numpy.full_like(TIME, 0.8 + high_error * LSB)
+        if settle_at is not None:
+            low[TIME >= settle_at] = 0.2
+            high[TIME >= settle_at] = 0.8
+        return low, high
+
+    def test_known_answer(self):
+        low, high = self.pins(0.5, -2.0)
+        figures = capture_bench.pin_figures(TIME, wr_wave(), low, high, 1e-6)
+        self.assertAlmostEqual(figures["ref_lo_pin_err_lsb"], 0.5, places=6)
+        self.assertAlmostEqual(figures["ref_hi_pin_err_lsb"], -2.0, places=6)
+        self.assertAlmostEqual(figures["pin_err_lsb"], 2.0, places=6)
+
+    def test_larger_either_order(self):
+        for errors in ((3.0, 0.25), (0.25, -3.0)):
+            with self.subTest(errors=errors):
+                figures = capture_bench.pin_figures(TIME, wr_wave(), *self.pins(*errors), 1e-6)
+                self.assertAlmostEqual(figures["pin_err_lsb"], 3.0, places=6)
+
+    def test_taken_at_the_sample_not_later(self):
+        # settled after the sampling edge: the error at the edge counts
+        low, high = self.pins(0.0, -40.0, settle_at=SAMPLE + 1e-6)
+        figures = capture_bench.pin_figures(TIME, wr_wave(), low, high, 1e-6)
+        self.assertAlmostEqual(figures["pin_err_lsb"], 40.0, places=6)
+
+    def test_no_sample_fails(self):
+        with self.assertRaises(MeasureError):
+            capture_bench.pin_figures(TIME, wr_wave(fall=30e-6), *self.pins(0, 0), 1e-6)
+
+
+def code_events(codes, raws):
+    return ([{"kind": "code", "chan": k, "code": c, "trim": 90, "offset": 13,
+              "time_ns": RELEASE_NS + 1000 * (n + 1)} for n, (k, c) in enumerate(codes.items())]
+            + [{"kind": "raw", "chan": k, "raw": r, "trim": 90, "time_ns": RELEASE_NS + 1000 * (n + 1) - 20}
+               for n, (k, r) in enumerate(raws.items())])
+
+
+CODES = {0: 256, 1: 129, 10: 0, 11: 256}
+RAWS = {0: 269, 1: 142, 10: 13, 11: 269}
+
+
+class ConversionsTest(unittest.TestCase):
+    def test_codes_and_errors(self):
+        codes, raws = capture_bench.conversions(code_events(CODES, RAWS), 0xc03)
+        figures = capture_bench.code_figures(codes, 0xc03)
+        self.assertEqual(raws[10]["raw"], 13)
+        self.assertAlmostEqual(figures["err_mid_lsb"], 1.0)
+        self.assertAlmostEqual(figures["err_max_lsb"], 1.0)
+        self.assertAlmostEqual(figures["err_rails_lsb"], 1.0)
+
+    def test_missing_cell_fails(self):
+        for codes, raws in (({0: 256, 1: 128, 10: 0}, RAWS), (CODES, {0: 269, 1: 141, 11: 269})):
+            with self.subTest(codes=codes, raws=raws), self.assertRaises(MeasureError):
+                capture_bench.conversions(code_events(codes, raws), 0xc03)
+
+
+class CaptureFiguresTest(unittest.TestCase):
+    """capture_figures measures each figure on its own."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        netlist = os.path.join(self.folder.name, "cells.spice")
+        write(self.folder.name, "cells.spice", ".subckt mr_cell in bus\n.ends\n")
+        self.environment = dict(os.environ)
+        os.environ["SIGNOFF_NETLIST"] = netlist
+        self.addCleanup(self.restore)
+
+    def restore(self):
+        os.environ.clear()
+        os.environ.update(self.environment)
+
+    def write_capture(self, ramp, skip=()):
+        release = RELEASE_NS * 1e-9
+        columns = {"time": TIME, "v(xtop.ramp)": ramp, "v(xtop.vbuf)": numpy.full_like(TIME, 0.4),
+                   "v(xtop.bus)": numpy.full_like(TIME, 0.3995), "v(vref_lo)": numpy.full_like(TIME, 0.2),
+                   "v(vref_hi)": numpy.full_like(TIME, 0.8 - 0.5 * LSB),
+                   "v(xtop.wr_a)": wr_wave(fall=release + 1.1e-6), "i(vdda)": numpy.full_like(TIME, -240e-6),
+                   "ibias": numpy.where(TIME < release + 0.1e-6, 0.0, 10e-6)}
+        columns.update({f"v({top_deck.storage_node(k)})": numpy.full_like(TIME, level)
+                        for k, level in enumerate(top_deck.CAPTURE_INPUTS[:10])})
+        names = [name for name in columns if name not in skip]
+        rows = numpy.column_stack([columns[name] for name in names])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12g}" for v in row) for row in rows)
+        write(self.folder.name, "capture.txt", text + "\n")
+
+    def figures(self, ramp, skip=()):
+        self.write_capture(ramp, skip)
+        events = code_events(CODES, RAWS) + [{"kind": "wr_fall", "time_ns": RELEASE_NS + 1100}]
+        codes, raws = capture_bench.conversions(events, 0xc03)
+        return capture_bench.capture_figures(self.folder.name, events, codes, raws, 90, 13,
+                                             top_deck.PLAIN_REFERENCE)
+
+    def test_failed_ramp_leaves_the_rest(self):
+        figures, failed = self.figures(numpy.full_like(TIME, 0.2))
+        self.assertIn("ramp_wake", failed)
+        self.assertNotIn("ramp_wake_err_pct", figures)
+        self.assertAlmostEqual(figures["pin_err_lsb"], 0.5, places=6)
+        self.assertAlmostEqual(figures["ref_hi_pin_err_lsb"], -0.5, places=6)
+        self.assertEqual(figures["cells_sampled"], 10)
+        self.assertAlmostEqual(figures["iavdd_ua"], 240.0)
+        self.assertAlmostEqual(figures["buffer_offset_lo_uv"], 500.0, places=3)
+        self.assertEqual(figures["trim_held"], 1)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(numpy.full_like(TIME, 0.2), skip=("v(xtop.wr_a)",))
+
+
+class DeckTest(unittest.TestCase):
+    def setUp(self):
+        self.environment = dict(os.environ)
+        self.addCleanup(lambda: (os.environ.clear(), os.environ.update(self.environment)))
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        write(self.folder.name, "cells.spice", ".subckt mr_cell in bus\n.ends\n")
+        os.environ["SIGNOFF_NETLIST"] = os.path.join(self.folder.name, "cells.spice")
+
+    def test_reference_source(self):
+        plain = top_deck.sources()
+        self.assertIn("r_vref_lo vref_lo_src vref_lo 1000", plain)
+        self.assertNotIn("c_vref_lo", plain)
+        drift = top_deck.sources(reference=capture_bench.DRIFT_SOURCE)
+        self.assertIn("r_vref_hi vref_hi_src vref_hi 10000", drift)
+        self.assertIn("c_vref_hi vref_hi 0 1e-10", drift)
+
+    def test_bad_reference_fails(self):
+        for reference in (top_deck.ReferenceSource(0, 0), top_deck.ReferenceSource(1e3, -1e-12)):
+            with self.subTest(reference=reference), self.assertRaises(top_deck.DeckError):
+                top_deck.sources(reference=reference)
+
+    def test_held_levels(self):
+        lines = top_deck.held_levels().splitlines()
+        self.assertEqual(len(lines), 13)
+        self.assertIn(".ic v(xtop.xcore.xc11.s)=0.8", lines)
+        self.assertIn(".ic v(xtop.xcore.xc10.s)=0.2", lines)
+        self.assertIn(".ic v(xtop.bus)=0.2", lines)
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.held_levels([0.5] * 11)
+
+    def test_latch_enable_pin_and_driver(self):
+        pins = top_deck.top_instance().split()
+        self.assertEqual(pins[pins.index("go_i") + 1], "len_i")
+        self.assertEqual(len(pins), 2 + 43)
+        self.assertIn("r_len len_o len_i 500", top_deck.control_resistors())
+        self.assertIn("r_len go_o len_i 500", top_deck.control_resistors(latch_enable="go"))
+
+    def test_pins_match_the_subcircuit(self):
+        with open(os.path.join(top_deck.ROOT, "spice", "mr_top.sp")) as handle:
+            header = next(line for line in handle if line.startswith(".subckt mr_top"))
+        self.assertEqual(len(header.split()) - 2, len(top_deck.top_instance().split()) - 2)
+        self.assertEqual(header.split()[header.split().index("go") + 1], "len")
+
+
+if __name__ == "__main__":
+    unittest.main()
