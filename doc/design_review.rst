@@ -231,19 +231,20 @@ levels. Findings N1 to N5 came out of it. No limit was eased.
        132, because the ramp current is a reference over a res_high_po,
        whose slope falls 3.4 % from 27 to 85 C.
      - A switched-capacitor resistor in the V-to-I loop, so that the slope
-       per clock period is a ratio of MIM capacitors. Its first cut missed
-       its own figures and is not in the macro yet.
+       per clock period is a ratio of MIM capacitors. Its first two cuts
+       missed their own figures and are not in the macro.
      - capture_drift at every corner (own rows drift_err_mid, drift_err_full,
-       drift_err_ref_lo, pending); the ramp's temperature row is pending
-       until the switched-capacitor ramp lands
+       drift_err_ref_lo, pending), ramp (own row ramp_temperature,
+       pending)
    * - N2
      - medium
      - The comparator's ramp-side gate loaded the ramp by the compared level,
        -0.7 to +4.7 % of slope per volt.
      - Matched followers and diode shifters in front of both gates of the
-       pair. They hold the load on the comp bench but broke the block runs
-       under mismatch, so the macro keeps the old comparator for now.
-     - comp (load_pct_per_v), pending comp_ramp_load
+       pair, sized for matching, so that their offset spread stays below
+       the single pair's.
+     - comp (own row comp_ramp_load, load_pct_per_v at every corner),
+       capture at every corner and seed
    * - N3
      - medium
      - The four offset reads followed one sample, and each read leaves the
@@ -267,3 +268,68 @@ levels. Findings N1 to N5 came out of it. No limit was eased.
        references is recorded as a design failure.
      - capture at tt converts all ten rails (rails_err), capture at every
        corner and seed
+
+Review of the first temperature work
+------------------------------------
+
+The switched-capacitor cut, the comparator's load and the capture's cost were
+read again with the run folders of a clean-clone CI run, and the
+switched-capacitor element was simulated alone. Findings P1 to P5 came out of
+it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The first switched-capacitor ramp moved full scale by 5.8 counts over
+       the temperature range while the element alone holds 0.03 %, so the
+       move is in the loop around it.
+     - Swaps before sizes. In the second cut the swaps put the move in the
+       output mirror's drain voltage (+1.75 % at ss_cold), which diode-side
+       cascodes cut to +0.41 %. That cut still missed at ff_hot, on its wake
+       and on vdda, so the macro keeps the res_high_po ramp.
+     - ramp (own row ramp_temperature, full_scale_temp_count at every
+       corner, pending), capture_drift (pending), doc/failures.rst
+   * - P2
+     - medium
+     - No integration setting passed a bar that protected the current
+       setting's own error.
+     - Settings are judged against runs at reltol 1e-5. reltol 5e-5 with
+       chgtol 1e-13 agreed with them on 28 of 28 raw counts, against 25 for
+       reltol 1e-4, and is now the capture's setting. ff_hot has no
+       reference, since the reference run stopped there.
+     - doc/failures.rst (Reference runs at reltol 1e-5), capture time points
+       in every run, pending capture_cost
+   * - P3
+     - high
+     - The drift capture at ff_hot started with both pins near 0.1 V after a
+       failed operating point, and ref_hi read 210.
+     - Every capture prints each pin's error at the sampling edge, the
+       capture deck falls back on source stepping (gminsteps=0), and a .ic
+       holds the floating cells at their power-down levels.
+     - own rows pin_err, pin_err_step and pin_err_drift; capture_drift at
+       ff_hot gives its figures
+   * - P4
+     - medium
+     - The block runs clocked the latch over a window fixed in advance, so a
+       comparator with another offset stopped them.
+     - The short ramps are clocked over every accepted offset code (4 to 32)
+       at any committed trim, and the decisions are read around each ramp's
+       own preamp zero crossing.
+     - tests/scripts/test_clocked_window.py (offset codes 4 and 32, missing
+       and garbled crossings), block runs at every corner and seed
+   * - P5
+     - medium
+     - Cuts kept on local branches were lost.
+     - Every cut that is not kept is written down in doc/failures.rst with
+       its devices, sizes and figures, and says that it is not in the
+       repository.
+     - doc/failures.rst (Second cut at vref_lo, and the cuts before it)
+

@@ -340,6 +340,34 @@ Calibration at risk of a pd abort
    calibration takes 3784 cycles (75.7 us), and a slower one would have been
    aborted by pd. pd now rises at 76.5 us.
 
+Operating point of the drift capture at -40 C
+   At ff_hot and -40 C the capture's first solve failed, dynamic gmin stepping
+   failed and true gmin stepping ended with every input about half way to its
+   source (in0 0.41 V, vref_lo 0.074 V, vref_hi 0.097 V) [scratch operating
+   point decks from the capture deck, ff_hot]. A .nodeset of the pins,
+   storage nodes, bus and ramp left it failing. With gminsteps=0 ngspice goes
+   to source stepping, which finds the pins at 0.2 and 0.8 V. At tt the first
+   solve converges, so the setting changes nothing there.
+
+Floating cells at the start of the capture
+   The controller's outputs start low in d_cosim, so at t = 0 wr and pre are
+   open, and the storage nodes and the bus sat near 0.27 V. When wr closed,
+   ref_hi's cell pulled its pin 2.2 LSB low behind 10 kOhm and 100 pF, still
+   0.31 LSB at the sample [capture_drift, ff_hot]. A .ic (without uic) on the
+   twelve storage nodes and the bus holds them at their power-down levels,
+   and ref_hi then reads -0.005 LSB at the sample with the tt codes unchanged
+   [scratch capture decks, tt and ff_hot].
+
+Clocked window fixed in advance
+   The short ramps were clocked over counts 3 to 31, so a comparator whose
+   offset put ref_lo's decision later stopped the block runs. Every short
+   ramp is now clocked over counts 1 to 70, which covers offset codes of 4 to
+   32 at any trim from 1 to 254 with two counts of margin, and the decisions
+   are read from two counts before to three after each ramp's own preamp
+   zero crossing. Spans sized for each code (422 clocked counts against 630)
+   were tried and dropped, so that every ramp whose slope is compared sees
+   the same latch activity.
+
 Model and its block runs
 ------------------------
 
@@ -496,6 +524,43 @@ Noise of the followers
    overdrive, took only 10 to 18 % more off the preamp noise in a scratch
    noise deck and were not kept.
 
+Offset spread of the first level-shifted comparator
+   The first cut with 20/0.5 lvt followers and shifters read offsets of
+   -12.2 to +19.1 mV over five seeds at three levels (sigma 9.4 mV), against
+   4.4 mV for the single pair [scratch copy of the comp bench, tt, seeds 1 to
+   5]. Each 20/0.5 lvt device has about 3.4 mV of threshold spread, and four
+   of them stand in front of the pair. This is why ref_lo's decision left the
+   block runs' window at seeds 2 and 4.
+
+Followers starved by long sources
+   With the current sources at 100/2 and 50/1 (followers and shifters lvt
+   100/1, pair lvt 80/1, sinks 32/4) the sources gave 7.7 and 10.7 uA
+   against 10 uA sinks. The followers carried 0 to 1 uA, the pair's gate sat
+   0.13 to 0.7 V below its input, and the comparator compared at 0.7 V
+   decided at 0.34 V [comp and scratch DC decks, tt]. The sources are now
+   260/2 (19.9 uA).
+
+Latch offset behind the preamp
+   With the pair at 80/0.5, followers and shifters at 100/1 and the latch
+   inputs left at 4/0.15, the preamp alone read sigma 3.45 mV over 50 draws
+   (DC sweep) but the whole comparator about 7 mV [scratch decks, tt]. The
+   preamp gain is near 3, so the latch's own offset counts. The latch inputs
+   are now 16/0.3 and its cross-coupled pairs 4/0.3 and 2/0.3.
+
+Pair near triode at 0.15 V at ff_hot
+   With 1/20 loads and a 120/0.5 pair, 0.105 V lay across the pair at 0.15 V
+   in at ff_hot [scratch DC deck]. The loads went back to 1/16, and the tail
+   to 112.5/0.5, which also brought the supply from 162 to 153 uA at tt.
+
+Comparator sized for matching
+   The comparator in the macro has a pfet_01v8_lvt 120/0.5 pair with its
+   well on the common source, followers and shifters lvt 160/1 on their own
+   wells, 260/2 sources, 32/4 sinks and 16/0.3 latch inputs. The ramp load
+   reads 0.005, 0.003 and 0.007 %/V at tt, ss_cold and ff_hot, and the offset
+   sigma over 15 draws at tt is 3.0 mV against 4.4 mV for the old single
+   pair [comp, each corner and seeds, schematic]. It draws 153 uA at tt,
+   slightly above the 150 uA budget line.
+
 Ramp (mr_ramp) on a switched-capacitor reference
 ------------------------------------------------
 
@@ -515,8 +580,58 @@ First cut that missed its own figures
    it, where it took about 2,400 for the whole bench before. A local copy of
    vref_lo for the ramp reset drifted by 4 to 17 mV with temperature and was
    dropped, so the reset still takes about 2 pC from vref_lo a conversion.
-   The cut is kept on the branch ramp-sc-wip, and the macro keeps the
-   res_high_po ramp.
+   The cut is not in the repository (its branch did not land), and the
+   macro keeps the res_high_po ramp.
+
+Second cut at vref_lo
+   A second cut was drawn from scratch, not in the repository. Two
+   non-overlapping phases came from clk on vdda (inverters 1/0.15 and
+   0.5/0.15, a cross-coupled pair of NOR gates with 2/0.15 pull-ups and
+   0.5/0.15 pull-downs, 1/0.5 and 0.5/0.5 inverters setting the gap). Csc was
+   a 144 fF MIM (8.45 um square) switched by nfet_01v8 1/0.15 devices with
+   0.5/0.15 dummies between vr and ground, at vref_lo (0.2 V), because a
+   transmission gate of nfet 2/0.15 and pfet 4/0.15 conducts like 136 kOhm at
+   0.8 V at ss, -40 C and 1.62 V and like 455 Ohm at 0.2 V [scratch deck].
+   vr carried a 7.2 pF MIM (60 um square, 50 Csc) and a 1/0.15 switch to
+   vref_lo in power-down. The loop had a pfet_01v8_lvt 4/1 pair, each in its
+   own well, degenerated by 100 kOhm res_high_po (W 0.35, L 213) a side, a
+   3.2/1 tail of 4 uA, lvt 4/2 mirror loads, a 200 kOhm and 2 pF zero and
+   integrator on the first stage's output, and a second stage (lvt 2.9/2)
+   into an lvt 2/4 diode behind 100 kOhm, mirrored to MP, MC and the
+   cascode-gate copy (lvt 2/4 each behind 100 kOhm). The DAC had 8 reference
+   diodes, 45 fixed units and bits 7 to 4 as 8, 4, 2 and 1 units of nfet 8/1,
+   bits 3 to 0 as single 8/2, 8/4, 8/8 and 8/16 devices, a 0.118 % step
+   and a range of 0.86 to 1.18 of nominal. The output mirror was 25 copies
+   of lvt 14/4 against one, with 2/2 cascodes on both sides. The ramp reset
+   went first to a copy of vref_lo (an lvt 4/1 pair with 4/2 diodes, eight
+   lvt 4/2 sinks, seven 2/2 pull-ups and a 2 pF MIM) for eight clock cycles
+   counted by kit dfrtp cells, then to the pin. The swaps located the
+   temperature move: with an ideal 139 kOhm in place of Csc and its switches
+   the slope moved +3.37 % from -40 to 85 C at ss_cold, with the element
+   +2.66 %, and the output mirror alone moved +2.26 % (350/4 against 14/4),
+   then +1.75 % as 25 copies of 14/4, because its drain sat 0.2 V below the
+   diode's; diode-side cascodes brought the slope to +0.41 % [scratch swap
+   decks, ss_cold]. The amplifier's offset moved vr by 0.11 mV (+0.06 %).
+   Its figures missed: full-scale move over temperature 1.14 counts at
+   ss_cold and 18.9 at ff_hot (slope -7.07 % from 85 to -40 C, the diode-side
+   cascodes probably out of headroom at ff, not traced) and about 5 at tt
+   before the cascodes, the first ramp after a wake 49.8 % slow (the loop,
+   with its crossover at 0.64 MHz, had not settled 1.38 us after pd), a
+   vdda step of 0.275 % (most likely the switches' charge injection, whose
+   share of Csc x 0.2 V is four times that at 0.8 V), 61.5 uA of ramp
+   current, and a loop margin of 70.4 degrees from a five-tone transient at
+   tt [ramp and stability, tt, ss_cold and ff_hot, schematic]. The macro
+   keeps the res_high_po ramp.
+
+Block runs for a clocked ramp
+   A switched-capacitor ramp needs the clock in the block runs too. With the
+   clock running throughout, the block run took 242,667 time points against
+   42,720 and the slope runs 405,350 against 23,319, with about 80 % of the
+   points within 0.5 ns of a clock edge, so one capture bench went from
+   about 266,000 to about 847,000 [capture, tt, extracted core]. It also
+   moved the block figures: trim_step_max from 1.13 to 2.61 and the latch
+   aperture from 9.6 to 12.0 ns. The block runs clock only their short
+   ramps again, which a switched-capacitor ramp cannot do.
 
 Cost of the capture
 -------------------
@@ -577,6 +692,32 @@ Latch clock held while no conversion counts
    whole capture that is about a tenth. It was not put into mr_top, since a
    capture with it was not run.
 
+Latch clock gated while no ramp runs
+   With the latch clock an and3 of clk, a_en and len, which the controller
+   drives from ramp_go, the tt capture took 198,814 time points against
+   200,141, with every raw count unchanged [capture, tt, extracted core].
+   The clock alone costs about 6,000 points per us and the latch about 2,000
+   more while it toggles, so gating it saves little in the capture. The gate
+   is kept, because the block runs need it to clock the latch apart from the
+   ramp.
+
+Reference runs at reltol 1e-5
+   The capture deck of each draw was run again with its codes at reltol
+   1e-5 and with reltol 5e-5 and chgtol 1e-13 [scratch copies of the capture
+   bench on the circuit of 1ba9eb7, extracted core]. At tt, ss_cold and
+   seeds 1 to 3 all three settings gave the same 16 raw counts. At seed 4
+   the reference and the cheaper setting read 265 for in[0] and ref_hi where
+   reltol 1e-4 read 266, and at seed 5 both read 8 for ref_lo where reltol
+   1e-4 read 7. The cheaper setting therefore agreed with the reference on
+   28 of 28 raw counts and reltol 1e-4 on 25, with 120,600 to 132,900 time
+   points against 195,700 to 211,100 (the reference took 415,900 to
+   428,500). At ff_hot the reference stopped with its time step too small
+   at 2.2 ns (and at 1.24 us with reltol 2e-5) on the res_high_po ramp's
+   cascode node, so ff_hot has no reference, and the cheaper setting moved
+   in[0] and ref_hi from 269 to 268 there. The capture deck now runs at
+   reltol 5e-5 with chgtol 1e-13. The block and slope runs stay at 1e-4,
+   since chgtol 1e-13 there moved the trim.
+
 Level-shifted comparator in the capture
    With the followers and shifters of mr_comp, the captures at tt, ss_cold,
    ff_hot and seeds 1 and 3 read every code exactly (ref_lo 0), but at
@@ -585,6 +726,7 @@ Level-shifted comparator in the capture
    transistors' and 0.8 V read 252 [CI run of fee271e, stopped]. The
    followers and shifters add their own mismatch to the comparator's offset,
    which moves ref_lo's decision out of the block runs' clocked window, and
-   the model then places it wrongly. The macro keeps the old comparator, and
-   the new one is on the branch comp-shifters-wip until the clocked window
-   follows the offset.
+   the model then places it wrongly. The macro kept the old comparator at
+   that time. The clocked window now covers every accepted offset, and the
+   comparator with followers and shifters is in the macro again, resized for
+   matching (Comparator sized for matching).
