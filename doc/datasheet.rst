@@ -116,8 +116,8 @@ Ports
 Inside the macro, mr_ctrl drives the analog part (mr_top) through a_en, wr,
 rd[11:0], pre, the ramp release and the eight trim bits, and reads the
 comparator output cmp. Each of these passes through a kit standard cell on
-vccd, and the latch clock goes through an AND gate with a_en, so that it stops
-in power-down.
+vccd. The latch clock goes through an AND gate with a_en and ramp_go, so that
+the latch is clocked only while a ramp runs and never in power-down.
 
 Timing
 ------
@@ -170,20 +170,27 @@ Temperature and reference pins
 The codes hold at the temperature of calibration. The ramp current is still a
 reference over a res_high_po, whose slope falls 3.4 % from 27 to 85 C, so a
 macro calibrated at one end of the temperature range and captured at the
-other reads several LSB off: calibrated at 27 C and captured at 85 C, 0.8 V
-read 269 and 0.5 V 134 at tt, and calibrated at -40 C and captured at 85 C
-they read 272 and 135 at ss_cold (capture_drift, extracted core, references
-through 10 kOhm and 100 pF, CI run of ec485e0). It must be calibrated again
-after the temperature has moved.
+other reads several LSB off. The ramp bench gives the full-scale move at
+trim 0x80 from the corner's temperature to either end of -40 to 85 C as
+full_scale_temp_count (6.16 counts at tt, ramp bench, schematic, run on
+cc2e169). Calibrated at 85 C and captured at -40 C with both references
+through 10 kOhm and 100 pF, 0.8 V read 252, 0.5 V 126 and ref_lo 5 at
+ff_hot (capture_drift, extracted core, run on 114e246). The macro must be
+calibrated again after the temperature has moved. A switched-capacitor ramp
+that removes this is not in the macro yet (doc/failures.rst).
 
 vref_hi takes only the charge of its cell, about none per conversion. vref_lo
 takes the bus precharge and the ramp reset. Over a capture it gives back
 about 1.0 to 1.3 pC per conversion, because the reset dumps the ramp
 capacitor into it (ref_lo_charge_pc of the captures, extracted core, CI run
-of ec485e0). The codes are specified with each
-reference pin driven through 1 kOhm. Through 10 kOhm with 100 pF of
-decoupling the reset after a high code lifts vref_lo, and the next
-conversion reads low, so that source impedance is not yet supported.
+of ec485e0). Every capture prints each pin's error against its source at
+the sampling edge (pin_err_lsb). Through 1 kOhm that error is about 0.012
+LSB (captures at tt, ss_cold, ff_hot and five seeds, extracted core, run on
+114e246). Through 10 kOhm with 100 pF of decoupling vref_lo is still 0.43
+LSB high at the sample after the wake at ff_hot, and the reset after a high
+code lifts it, so the next conversion reads low. The codes are therefore
+specified with each reference pin driven through 1 kOhm, and 10 kOhm is not
+yet supported.
 
 Specification
 -------------
@@ -523,6 +530,128 @@ Rows marked (mr_core) come from signoff/mr_core.toml, which judges the drawn
 core on its own. The flow rows are timed at the flow's own slow and fast
 library corners, and the logic rows do not depend on an analog corner, so they
 stand in the tt column.
+
+The table above is that of fb32cab. The comparator, the capture deck's
+integration setting and the block runs have changed since, so the rows that
+they bear on, and the rows added since, are given again here from the CI run
+of fb4c2b0 on a clean clone. The capture rows held in every run of it.
+
+.. list-table:: Rows of the CI run of fb4c2b0
+   :header-rows: 1
+   :widths: 28 12 22 10 10 10 8
+
+   * - Row
+     - Limit
+     - Bench, circuit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - wake_err_mid, wake_err_ref_lo
+     - 1.5 LSB
+     - capture, extracted
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - met
+   * - convert_mismatch (five seeds)
+     - 1.5 LSB
+     - capture, extracted
+     - 0, 0, 1, 1, 1
+     - \-
+     - \-
+     - met
+   * - model_raw_counts
+     - 1 count
+     - capture, model and extracted
+     - 0
+     - 0
+     - 0
+     - met
+   * - active_current
+     - 600 uA
+     - capture, extracted
+     - 289
+     - \-
+     - \-
+     - met
+   * - pin_err
+     - 0.1 LSB
+     - capture, extracted
+     - 0.012
+     - 0.0072
+     - 0.013
+     - met
+   * - pin_err_drift
+     - 0.1 LSB
+     - capture_drift, extracted
+     - 0.52
+     - 0.62
+     - 0.43
+     - open (pending)
+   * - drift_err_mid, drift_err_full, drift_err_ref_lo
+     - 1.5 LSB
+     - capture_drift, extracted
+     - 5, 12, 5
+     - 6, 14, 4
+     - 2, 4, 5
+     - open (pending)
+   * - comp_ramp_load
+     - 0.25 %/V
+     - comp, schematic
+     - 0.0050
+     - 0.0030
+     - 0.0072
+     - met
+   * - comp_supply_vdda
+     - 0.05 LSB
+     - comp, schematic
+     - 0.014
+     - 0.016
+     - 0.026
+     - met
+   * - buffer_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - 70.7
+     - 71.9
+     - 68.8
+     - met
+   * - ramp_temperature
+     - 0.3 count
+     - ramp, schematic
+     - 6.16
+     - 8.98
+     - 11.3
+     - open (pending)
+   * - cal_time
+     - 80 us
+     - cal, model
+     - 67.39
+     - 68.11
+     - 64.37
+     - met
+   * - cal_inl
+     - 1 LSB
+     - cal, model
+     - 0.224
+     - 0.198
+     - 0.202
+     - met
+   * - powerdown_current (stretch)
+     - 1 uA
+     - powerdown, schematic
+     - \-
+     - \-
+     - 0.229
+     - met (stretch)
+   * - input_noise (stretch, .noise estimate)
+     - 0.25 LSB
+     - noise, extracted
+     - 0.142
+     - 0.114
+     - 0.169
+     - met (stretch)
 
 .. list-table:: convert_mismatch at tt, five seeds (CI of fb32cab, extracted core)
    :header-rows: 1

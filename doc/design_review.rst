@@ -293,8 +293,9 @@ it. No limit was eased.
        move is in the loop around it.
      - Swaps before sizes. In the second cut the swaps put the move in the
        output mirror's drain voltage (+1.75 % at ss_cold), which diode-side
-       cascodes cut to +0.41 %. That cut still missed at ff_hot, on its wake
-       and on vdda, so the macro keeps the res_high_po ramp.
+       cascodes cut to +0.41 %. That cut and a third attempt on it still
+       missed (3.03 counts at ff_hot at best, the wake and the vdda step), so
+       the macro keeps the res_high_po ramp.
      - ramp (own row ramp_temperature, full_scale_temp_count at every
        corner, pending), capture_drift (pending), doc/failures.rst
    * - P2

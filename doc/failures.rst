@@ -623,6 +623,33 @@ Second cut at vref_lo
    tt [ramp and stability, tt, ss_cold and ff_hot, schematic]. The macro
    keeps the res_high_po ramp.
 
+Third attempt on the second cut
+   Operating-point probes of the second cut at code 128 located three
+   shares of its move at ff_hot: vr itself rose 5.7 % from -40 to 85 C,
+   because the loop pair's gain was only about 14 and its balance moved
+   with the switched-capacitor current in the second stage; the diode-side
+   cascodes sat in triode (the mirror ratio moved from 1.0011 to 1.0147);
+   and at ss_cold four shares of about 0.1 % each came from drain mismatch
+   of the loop copies, of the DAC units and of the output mirror [scratch
+   probe decks, ff_hot and ss_cold]. The revision kept on the second cut
+   moved the pair's wells to vdda, took the loop tail from pfet_01v8_lvt
+   2/4 copies of MP behind 100 kOhm (plus a 0.42/1 share from ib), made the
+   second stage lvt 3.4/2, the cascode-gate diode lvt 0.42/8, the output
+   mirror and its diodes lvt 4/4 with 2/2 cascodes, and the DAC cascode's
+   diode lvt 3/2 over eight 8/1 units. It moved full scale by 1.02 counts at
+   tt and 3.03 at ff_hot (slope -1.12 % from 85 to -40 C) against 0.3, and
+   the vdda step by 0.163 % against 0.117 %. Its wake failed outright (the
+   tail follows MP, so after power-down only the 0.5 uA share from ib starts
+   the loop, and the ramp had not risen by 3.19 us), and it drew 61.1 uA.
+   With the switches as ideal resistors the current over vr still rose 0.94
+   % at ff from -40 to 85 C, so the last share is neither switch leakage nor
+   injection, and it was not located. With the phase generator on an
+   unstepped supply the vdda step moved the current by 0.120 % against
+   0.162 %, so the gate swing is about 0.04 % of it and the loop the rest
+   [ramp bench runs split into single transients, tt and ff_hot, schematic].
+   ss_cold and the loop's margin were not run on this revision. It is not
+   in the repository, and the macro keeps the res_high_po ramp.
+
 Block runs for a clocked ramp
    A switched-capacitor ramp needs the clock in the block runs too. With the
    clock running throughout, the block run took 242,667 time points against

@@ -21,7 +21,7 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
  +---------------------------|---------------------------+
                              v vbuf (2 pF MIM)
  mr_ramp: V-to-I loop over res_high_po, 8-bit trim DAC --> Cr
-          ramp --> mr_comp (preamp + latch) --> cmp
+          ramp --> mr_comp (followers, preamp, latch) --> cmp
  mr_bias: beta multiplier with start-up and power-down
  mr_ctrl: wake, sample, precharge, read, count, calibrate
  mr_model: real-number model of the analog path around mr_ctrl
@@ -29,17 +29,10 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-The figures below come from the CI run of commit fb32cab on a clean clone, except
-those of the drift rows and the ten rails, which come from the CI run of ec485e0
-(30 min 31 s, 172.5 min of CPU). In that run the codes calibrated at one end of
-the temperature range were 6 to 16 LSB off at the other (drift_err_mid,
-drift_err_full and drift_err_ref_lo, missed and pending), because the ramp
-current still follows a res_high_po. The ten rails read 256, 128, 21, 51, 82,
-113, 143, 174, 204 and 235 at tt (extracted core), and ref_lo read 0 at tt,
-ss_cold and every seed (1 at ff_hot) now that every offset read follows its own
-track and sample.
-The rest of this section is from fb32cab
-(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs). In
+The figures below come from the CI run of commit fb4c2b0 on a clean clone
+(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs; 56 min
+26 s of wall time and 273.6 min of CPU, over the 150 min that CI allows for a
+two-core machine, see `signoff/pending`). In
 signoff/modramp.toml the drawn core (mr_core) is simulated from its C
 extraction, and the other blocks as transistors from their xschem netlists
 with estimated wire loads, so the circuit rows are "extracted core". The
@@ -50,61 +43,75 @@ is given.
 
 | Row | Limit | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|
-| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | tt, seed 2 | extracted core | met |
-| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | tt, ff_hot, seed 1 | extracted core | met |
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | seed 4 | extracted core | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | seed 3 | extracted core | met |
 | First valid code after pd release (wake_first_code) | 8 us | 6.93 us | seed 3 | extracted core | met |
 | Cells sampled (wake_sampled) | 10 | 10 | all | extracted core | met |
 | Trim held through power-down (wake_trim_held) | 1 | 1 | all | extracted core | met |
-| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.064 us | seed 3 | extracted core | met |
-| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 1 LSB | tt | extracted core | met |
-| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 1, 2, 5 | extracted core | met |
+| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.064 us | ss_cold | extracted core | met |
+| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 0 LSB | tt | extracted core | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 3, 4, 5 | extracted core | met |
 | 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | extracted core | met |
-| Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 1 LSB | tt | model and extracted core | met |
-| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | ff_hot, seeds 2, 5 | model and extracted core | met |
-| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 7.6 uV | ff_hot | extracted core | met |
-| Calibration time (cal_time) | 80 us | 66.4 us | ss_cold | model | met |
-| INL over a full sweep (cal_inl) | 1 LSB | 0.41 LSB | ff_hot | model | met |
-| Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all | block runs | met |
+| Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 0 LSB | tt | model and extracted core | met |
+| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | seeds 3, 4 | model and extracted core | met |
+| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 1.39 uV | ss_cold | extracted core | met |
+| Reference pins at the sample, through 1 kOhm (pin_err, own row) | 0.1 LSB | 0.013 LSB | ff_hot | extracted core | met |
+| Calibration time (cal_time) | 80 us | 68.1 us | ss_cold | model | met |
+| INL over a full sweep (cal_inl) | 1 LSB | 0.22 LSB | tt | model | met |
+| Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all corners | block runs | met |
 | Controller bench failures (logic_bench) | 0 | 0 | | RTL and model | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
-| Slack at the slow and fast corners (flow_slack_slow, flow_slack_fast) | 0 ns | 0.795, 0.239 ns | | routed mr_ctrl | met |
+| Slack at the slow and fast corners (flow_slack_slow, flow_slack_fast) | 0 ns | 0.817, 0.233 ns | | routed mr_ctrl | met |
 | Routing violations (flow_violations) | 0 | 0 | | routed mr_ctrl | met |
-| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.127 mV | ff_hot | extracted core | reported |
+| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.128 mV | ff_hot | extracted core | reported |
 | Pattern read-back (array_pattern) | 12 cells | 12 | all | extracted core | met |
-| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.065 %FS | ff_hot | extracted core | met (tt 0.020, ss_cold 0.017) |
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.068 %FS | ff_hot | extracted core | met (tt 0.016, ss_cold 0.018) |
 | Droop over 100 us (hold_droop) | 1 LSB | 0.29 LSB | ff_hot | extracted core | met |
-| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 70.3 deg | ff_hot | schematic | met |
+| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 68.8 deg | ff_hot | schematic | met |
 | Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | schematic | met |
-| Bias start-up, supply ramp and pd (bias_startup) | 2 us | 1.02 us | ss_cold | schematic | met |
-| Analog current while converting (active_current) | 600 uA | 244 uA | tt | extracted core | met |
-| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.32 uA | ff_hot | schematic | met |
-| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.129 LSB | ff_hot | schematic | met |
-| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | schematic | missed (tt 0.132, ss_cold 0.077) |
+| Analog current while converting (active_current) | 600 uA | 289 uA | tt | extracted core | met |
+| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.229 uA | ff_hot | schematic | met |
+| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.169 LSB | ff_hot | schematic | met |
+| Comparator's load on the ramp per volt of compared level (comp_ramp_load, own row) | 0.25 %/V | 0.0072 %/V | ff_hot | schematic | met |
+| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.026 LSB | ff_hot | schematic | met |
 | Ramp slope, 150 mV step of vdda or vccd (ramp_supply_*, own rows) | 0.117 % | 0.038 % | ss_cold | schematic | met |
 | Full-scale move, vdda or vccd step (full_scale_supply_*, own rows) | 0.3 count | 0.146 count | ss_cold | schematic | met |
-| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.007 LSB | ss_cold | schematic | met |
+| Full-scale move over temperature at trim 0x80 (ramp_temperature, own row) | 0.3 count | 11.3 counts | ff_hot | schematic | missed (tt 6.2, ss_cold 9.0) |
+| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | schematic | missed (tt 0.132, ss_cold 0.077) |
 | All ten rails at tt (rails_err, own row) | 1.5 LSB | 1 LSB | tt | extracted core | met |
-| Supplies stepped 150 mV in power-down (step_err_mid, step_err_ref_lo, step_err_full, own rows) | 1.5 LSB | 1 LSB (ref_lo; 0.5 and 0.8 V read 128 and 256) | tt | extracted core | met |
+| Supplies stepped 150 mV in power-down (step_err_*, pin_err_step, own rows) | 1.5 LSB, 0.1 LSB | 0 LSB, 0.010 LSB | tt | extracted core | met |
+| Calibrated at one end of the range, captured at the other (drift_err_mid, drift_err_full, drift_err_ref_lo, own rows) | 1.5 LSB | 6, 14, 5 LSB | ss_cold, ss_cold, tt | extracted core | missed |
+| Reference pins at the sample, through 10 kOhm and 100 pF (pin_err_drift, own row) | 0.1 LSB | 0.62 LSB | ss_cold | extracted core | missed |
 
-The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 129, 22, 52, 83, 113,
-144, 174, 204 and 235 at tt. The codes for 0.8 V, 0.5 V, ref_lo and ref_hi
-(converted last) in the capture bench were 256, 129,
-1 and 256 at tt (trim 91, offset 12), 256, 128, 0 and 256 at ss_cold (177, 13)
-and 257, 128, 1 and 257 at ff_hot (18, 12), and the model said the same except
-for one count at 0.5 V at tt and at ff_hot's references. ref_lo reads 1 where
-the offset, the rounded mean of four ref_lo reads, falls a count below a single
-read, because each read takes 0.6 mV from the cell (doc/failures.rst). A
-capture took 196,000 to 211,000 transient time points for its 18 us, and its
-block runs 40,900 to 43,600 more, with 10,600 to 23,100 for the full ramps at
-the trim codes the calibration leaned on. The planted faults (bias start-up,
-trim unit on the wrong bit, search comparison, and the layout's half-connected
-cell) were all caught.
+The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 128, 21, 52, 82, 113,
+143, 174, 204 and 234 at tt, and ref_lo and ref_hi read 0 and 256 (trim 89,
+offset 13). Calibrated at one end of the temperature range and captured at
+the other with the references through 10 kOhm and 100 pF, 0.8 V, 0.5 V and
+ref_lo read 268, 133 and 5 at tt (27 to 85 C), 270, 134 and 4 at ss_cold
+(-40 to 85 C) and 252, 126 and 5 at ff_hot (85 to -40 C), because the ramp
+current still follows a res_high_po and the ramp reset still takes about
+1.0 pC a conversion from vref_lo. The comparator now has matched followers
+and shifters in front of its pair, so it loads the ramp by 0.003 to 0.007 %
+per volt of compared level, against 0.71 to 4.13 % before. Three cuts of a
+switched-capacitor ramp missed their own figures and are recorded in
+doc/failures.rst, not in the repository.
+
+The capture deck runs at reltol 5e-5 with chgtol 1e-13, which agreed with
+reference runs at reltol 1e-5 on every raw count of seven draws (reltol 1e-4
+missed three). An 18 us capture took 150,800 to 160,500 transient time
+points and the ten-rail capture at tt 392,600, and each capture's block runs
+106,600 to 116,000 more, since their short ramps are now clocked over every
+accepted offset code. The planted faults (bias start-up, trim unit on the
+wrong bit, search comparison, and the layout's half-connected cell) were all
+caught.
 
 The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) is also
 judged on its own in signoff/mr_core.toml: DRC in KLayout and Magic, LVS and C
-extraction pass, the planted layout fault is caught by LVS, and cell_linearity stays open in signoff/pending because its bench needs mr_bias and mr_comp, which are not drawn. doc/mr_core_layout.png is drawn from build/layout/mr_core.gds
-by layout/plot.py. The read gain a1 is 0.777 at tt on the extraction (linearity
-bench) against 0.808 on the schematic.
+extraction pass, the planted layout fault is caught by LVS, and cell_linearity
+stays open in signoff/pending because its bench needs mr_bias and mr_comp,
+which are not drawn. doc/mr_core_layout.png is drawn from
+build/layout/mr_core.gds by layout/plot.py. The read gain a1 is 0.777 at tt on
+the extraction (linearity bench) against 0.808 on the schematic.
 
 ## How it works
 
@@ -115,7 +122,8 @@ is held at vref_lo, the cell's read gate closes, the cell shares its charge with
 the bus (read gain a1 = Cs / (Cs + Cb), 0.808 at tt in the linearity bench of
 the signoff run on 0063918, schematic) and the buffer settles for 15 cycles. The
 ramp is then released and the controller counts cycles until the latch reports
-the ramp above the buffer output. The code is that count less the
+the ramp above the buffer output. The latch is clocked only while a ramp runs
+(its clock is an AND of clk, a_en and ramp_go). The code is that count less the
 offset code, so the 0.2 V reference converts to 0.
 
 The macro is normally calibrated once, and the codes stored by the system are
@@ -129,11 +137,15 @@ give the cells' cubic transfer and their own offsets, the bus and buffer
 transfer, droop, the charge a read leaves on a cell, the ramp's start (also at
 the first release after the wake), its slope at every trim code by superposition
 of the nine, the settling and bend of the ramp, and the comparator's delay and
-offset. The latch keeps integrating the preamp for about 10 ns after its clock
-edge, so the short ramps are clocked at nine phases to find that aperture. The
-comparator's input also loads the ramp by the level it is compared with (0.71,
-1.10 and 4.13 % per volt at tt, ss_cold and ff_hot on the comp bench,
-schematic), so a ramp of in[1] at 0.5 V is measured too. After
+offset. The latch keeps integrating the preamp for some nanoseconds after its
+clock edge, so the short ramps are released at nine phases of the clock to find
+that aperture. They are clocked over every count at which ref_lo could decide
+with an offset code of 4 to 32 at any trim, and the decisions are read around
+each ramp's own preamp zero crossing, so a comparator with another offset
+needs no change to the bench. The clock and the latch enable run only on those
+short ramps, because a running clock costs about 6,000 time points per us. A
+ramp of in[1] at 0.5 V is measured too, since the model keeps a term for the
+comparator's load on the ramp (now about 0.005 % per volt). After
 the model's calibration, full ramps are run at every trim code that it leaned
 on (the committed trim, its neighbours and any search step within 3 counts of
 256), and the model calibrates again with those slopes.
