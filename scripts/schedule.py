@@ -89,7 +89,7 @@ def convert(schedule, cycle, cell, counts, trim=None, shift_ns=0.0, clocked=None
     Returns the edge of the ramp's release and the edge at which the next step may start.
     With counts 0 the cell is only read, for T_SETTLE cycles. shift_ns delays the
     release after its clock edge, and the latch is clocked at the edges of the ramp
-    given by clocked, a range of counts, by the latch enable."""
+    given by clocked, a range of counts, through the clock and the latch enable."""
     if trim is not None:
         schedule.set_trim(cycle, trim)
     settle = cycle + T_PRE
