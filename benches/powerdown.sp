@@ -65,7 +65,7 @@ cw_cmp_load cmp 0 5f
 
 .control
 set num_threads=1
-save i(vdda) i(vccd) v(xtop.clk_a) v(xtop.clk_latch)
+save i(vdda) i(vccd) v(xtop.clk_latch)
 tran 0.5n 5u 0 2n
 
 * The window is 100 clock periods, so the clock's own charge averages out.
@@ -77,10 +77,7 @@ let ipd_vccd_ua = -ivccd * 1e6
 let ipd = -ivdda * 1e6
 echo "ipd_vccd_ua = $&ipd_vccd_ua"
 
-* ramp and latch clocks must stay low
-meas tran clk_a_max max v(xtop.clk_a) from=3u to=5u
-let clk_a_max_mv = clk_a_max * 1e3
-echo "clk_a_max_mv = $&clk_a_max_mv"
+* latch clock must stay low
 meas tran clk_latch_max max v(xtop.clk_latch) from=3u to=5u
 let clk_latch_max_mv = clk_latch_max * 1e3
 echo "clk_latch_max_mv = $&clk_latch_max_mv"

@@ -1,7 +1,9 @@
-mr_ramp slope, trim range, start level, linearity, wake, supply and temperature rejection
+mr_ramp slope, trim range, start level, linearity, wake, reset charge, supply and temperature rejection
 
 .param code_b0=0 code_b1=0 code_b2=0 code_b3=0 code_b4=0 code_b5=0 code_b6=0 code_b7=1
 .param wake=0
+* go falls and pre rises here, after the ramp has passed full scale (wake run only)
+.param t_reset=100u
 * Trapezoidal integration stalled at the pd edge of the wake run at ff, 1.62 V
 * and 85 C (timestep too small), so the deck integrates with gear.
 .options reltol=1e-5 method=gear
@@ -34,11 +36,18 @@ raen aen_src aen 1k
 xdpd aen vssa vssa vccd vccd pd sky130_fd_sc_hd__inv_2
 cwpd pd vssa 5f
 
-* ramp release 1.38 us after pd falls
-vgo go_src 0 pwl(0 0 2.38u 0 2.3802u {high})
+* ramp release 1.38 us after pd falls, and the reset with its next release
+vgo go_src 0 pwl(0 0 2.38u 0 2.3802u {high} {t_reset} {high} {t_reset+0.2n} 0 {t_reset+420n} 0 {t_reset+420.2n} {high})
 rgo go_src go_in 1k
 xdgo go_in vssa vssa vccd vccd go sky130_fd_sc_hd__buf_2
 cwgo go vssa 5f
+
+* precharge as the controller gives it: high through the wake and for six
+* cycles after a ramp, low for the 15 cycles before each release
+vpre pre_src 0 pwl(0 {high} 2.08u {high} 2.0802u 0 {t_reset} 0 {t_reset+0.2n} {high} {t_reset+120n} {high} {t_reset+120.2n} 0)
+rpre pre_src pre_in 1k
+xdpre pre_in vssa vssa vccd vccd pre sky130_fd_sc_hd__buf_2
+cwpre pre vssa 5f
 
 vt0 t0_src 0 {high*code_b0}
 vt1 t1_src 0 {high*code_b1}
@@ -73,14 +82,14 @@ cwt5 t5 vssa 5f
 cwt6 t6 vssa 5f
 cwt7 t7 vssa 5f
 
-x1 vref_lo vref_hi go t0 t1 t2 t3 t4 t5 t6 t7 vi vi ramp ib pd vdda vssa mr_ramp
+x1 vref_lo vref_hi go pre t0 t1 t2 t3 t4 t5 t6 t7 vi vi ramp ib pd vdda vssa mr_ramp
 
 * comparator input and wiring
 cload ramp vssa 80f
 
 .control
 set num_threads=1
-save v(ramp) v(vref_lo) i(vdda)
+save v(ramp) v(vref_lo) i(vdda) v(x1.copy)
 
 * Each run writes its waveforms for scripts/ramp.py, at full precision since
 * the supply figures are changes of a few ppm in the slope.
@@ -93,6 +102,10 @@ echo ramp run 128
 tran 1n 16u 0 2n
 rusage tranpoints
 wrdata ramp_128.txt v(ramp) v(vref_lo) i(vdda)
+meas tran t_full when v(ramp)=0.8 rise=1
+let t_end = t_full + 0.6u
+set reset_at = $&t_full
+set end_at = $&t_end
 
 * code 0
 alterparam code_b7=0
@@ -125,13 +138,16 @@ alterparam code_b5=0
 alterparam code_b6=0
 alterparam code_b7=1
 alterparam wake=1
+alterparam t_reset=$reset_at
 reset
-tran 1n 6u 0 2n
+tran 1n $end_at 0 2n
 rusage tranpoints
 wrdata ramp_wake.txt v(ramp) v(vref_lo) i(vdda)
+wrdata ramp_reset.txt v(ramp) v(vref_lo) v(x1.copy)
 
 * code 128 with each supply stepped alone
 alterparam wake=0
+alterparam t_reset=100u
 alterparam dvdda=0.15
 reset
 tran 1n 10u 0 2n

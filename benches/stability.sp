@@ -47,9 +47,11 @@ xrbias rpd rib_buf rib_comp rib_ramp vdda vssa mr_bias
 vrbuf rib_buf vdda 0
 vrcomp rib_comp vdda 0
 
-* awake, ramp held, trim at mid-scale
+* awake, ramp held on the pin, trim at mid-scale
 vgo go_src vssa 0
 rgo go_src go 1k
+vpre pre_src vssa 0
+rpre pre_src pre 1k
 vlow low_src vssa 0
 vhigh high_src vssa {vdd}
 rt0 low_src t0 1k
@@ -60,13 +62,64 @@ rt4 low_src t4 1k
 rt5 low_src t5 1k
 rt6 low_src t6 1k
 rt7 high_src t7 1k
-xramp vref_lo vref_hi go t0 t1 t2 t3 t4 t5 t6 t7 vi_o vi_g ramp rib_ramp rpd vdda vssa mr_ramp
+xramp vref_lo vref_hi go pre t0 t1 t2 t3 t4 t5 t6 t7 vi_o vi_g ramp rib_ramp rpd vdda vssa mr_ramp
 vrinj vi_g vi_o dc 0 ac 1
 ccomp_ramp ramp vssa 30f
 cwire_ramp ramp vssa 50f
 
+* local copy of vref_lo, loop opened at the metal1 strap RCF between the output
+* and its feedback gate: with the ramp on the copy (first reset step) and with
+* the ramp on the pin, where the copy has no load
+.subckt copy_loop vdda vssa pre_level=0
+vlo ref_lo_src vssa 0.2
+rlo ref_lo_src vref_lo 1k
+vhi ref_hi_src vssa 0.8
+rhi ref_hi_src vref_hi 1k
+vpd pd_src vssa 0
+rpd pd_src pd 1k
+xbias pd ib_buf ib_comp ib vdda vssa mr_bias
+vbuf ib_buf vdda 0
+vcomp ib_comp vdda 0
+vgo go_src vssa 0
+rgo go_src go 1k
+vpre pre_src vssa {pre_level}
+rpre pre_src pre 1k
+vlow low_src vssa 0
+vhigh high_src vssa {vdd}
+rt0 low_src t0 1k
+rt1 low_src t1 1k
+rt2 low_src t2 1k
+rt3 low_src t3 1k
+rt4 low_src t4 1k
+rt5 low_src t5 1k
+rt6 low_src t6 1k
+rt7 high_src t7 1k
+xramp vref_lo vref_hi go pre t0 t1 t2 t3 t4 t5 t6 t7 vi vi ramp ib pd vdda vssa mr_ramp
+ccomp_ramp ramp vssa 30f
+cwire_ramp ramp vssa 50f
+.ends
+
+xcopy_loaded vdda vssa copy_loop pre_level={vdd}
+xcopy_free vdda vssa copy_loop pre_level=0
+vcinj_loaded xcopy_loaded.xramp.cfb xcopy_loaded.xramp.copy dc 0 ac 1
+vcinj_free xcopy_free.xramp.cfb xcopy_free.xramp.copy dc 0 ac 1
+
 .control
 set num_threads=1
+* open the copy's strap, so that only the injection closes the loop
+alter @r.xcopy_loaded.xramp.rcf[resistance]=1e12
+alter @r.xcopy_free.xramp.rcf[resistance]=1e12
+
+* the loaded case must have the ramp on the copy
+op
+let step_gate = v(xcopy_loaded.xramp.scopy)
+let step_limit = v(vdda) / 2
+set step_on = 1
+if step_gate < step_limit
+  set step_on = 0
+end
+
+save xcopy_loaded.xramp.copy xcopy_loaded.xramp.cfb xcopy_free.xramp.copy xcopy_free.xramp.cfb
 save xbuf020.out xbuf020.inn xbuf030.out xbuf030.inn xbuf045.out xbuf045.inn xbuf070.out xbuf070.inn vi_o vi_g
 ac dec 40 10 1e9
 set wr_singlescale
@@ -105,5 +158,31 @@ let vi_ugf = fu_vi / 1e6
 echo vi_gain_db = $&a0_vi
 echo vi_ugf_mhz = $&vi_ugf
 echo vi_pm_deg = $&vi_pm
+
+* copy of vref_lo, the smaller margin of the two loads
+foreach load loaded free
+  let loop = -v(xcopy_{$load}.xramp.copy) / v(xcopy_{$load}.xramp.cfb)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  meas ac fu_copy_{$load} when loop_db=0 fall=1
+  meas ac ph_copy_{$load} find loop_deg at=fu_copy_{$load}
+  meas ac ph_copy_dc_{$load} find loop_deg at=10
+  meas ac a0_copy_{$load} find loop_db at=10
+  let copy_pm_{$load} = 180 + ph_copy_{$load} - ph_copy_dc_{$load}
+end
+let copy_pm = copy_pm_loaded
+if copy_pm_free < copy_pm_loaded
+  let copy_pm = copy_pm_free
+end
+if $step_on = 0
+  echo copy loop: the ramp is not on the copy in the loaded case
+  let copy_pm = 0
+end
+let copy_ugf = fu_copy_loaded / 1e6
+echo copy_gain_db = $&a0_copy_loaded
+echo copy_ugf_mhz = $&copy_ugf
+echo copy_pm_loaded_deg = $&copy_pm_loaded
+echo copy_pm_free_deg = $&copy_pm_free
+echo copy_pm_deg = $&copy_pm
 .endc
 .end

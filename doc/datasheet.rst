@@ -169,28 +169,73 @@ Temperature and reference pins
 
 The codes hold at the temperature of calibration. The ramp current is still a
 reference over a res_high_po, whose slope falls 3.4 % from 27 to 85 C, so a
-macro calibrated at one end of the temperature range and captured at the
-other reads several LSB off. The ramp bench gives the full-scale move at
-trim 0x80 from the corner's temperature to either end of -40 to 85 C as
-full_scale_temp_count (6.16 counts at tt, ramp bench, schematic, run on
-cc2e169). Calibrated at 85 C and captured at -40 C with both references
-through 10 kOhm and 100 pF, 0.8 V read 252, 0.5 V 126 and ref_lo 5 at
-ff_hot (capture_drift, extracted core, run on 114e246). The macro must be
-calibrated again after the temperature has moved. A switched-capacitor ramp
-that removes this is not in the macro yet (doc/failures.rst).
+macro calibrated at one temperature and captured at another reads several LSB
+off. The ramp bench gives the full-scale move at trim 0x80 from the corner's
+temperature to either end of -40 to 85 C as full_scale_temp_count (6.17
+counts at tt, ramp bench, schematic). The macro must be calibrated again
+after the temperature has moved. A switched-capacitor ramp that removes this
+is not in the macro yet (doc/failures.rst).
 
-vref_hi takes only the charge of its cell, about none per conversion. vref_lo
-takes the bus precharge and the ramp reset. Over a capture it gives back
-about 1.0 to 1.3 pC per conversion, because the reset dumps the ramp
-capacitor into it (ref_lo_charge_pc of the captures, extracted core, CI run
-of ec485e0). Every capture prints each pin's error against its source at
-the sampling edge (pin_err_lsb). Through 1 kOhm that error is about 0.012
-LSB (captures at tt, ss_cold, ff_hot and five seeds, extracted core, run on
-114e246). Through 10 kOhm with 100 pF of decoupling vref_lo is still 0.43
-LSB high at the sample after the wake at ff_hot, and the reset after a high
-code lifts it, so the next conversion reads low. The codes are therefore
-specified with each reference pin driven through 1 kOhm, and 10 kOhm is not
-yet supported.
+The table gives the codes of a macro calibrated at tt and 27 C and then
+captured at five temperatures, with both references through 10 kOhm and
+100 pF (``make drift-sweep``, extracted core, run on the circuit of
+commit 6b1e1f4 before it was committed). The plot code_drift.png below shows
+the same errors.
+
+.. list-table:: Codes after calibration at 27 C (drift sweep, tt, extracted core)
+   :header-rows: 1
+
+   * - Capture at
+     - 0.8 V
+     - 0.5 V
+     - ref_lo
+     - vref_lo error at the sample (LSB)
+   * - -40 C
+     - 252
+     - 126
+     - 0
+     - 0.040
+   * - -10 C
+     - 253
+     - 126
+     - 0
+     - 0.067
+   * - 27 C
+     - 256
+     - 128
+     - 0
+     - 0.199
+   * - 55 C
+     - 259
+     - 129
+     - 1
+     - 0.209
+   * - 85 C
+     - 262
+     - 131
+     - 1
+     - 0.206
+
+vref_hi takes only the charge of its cell, about 0.04 pC over a capture.
+vref_lo feeds the bus precharge, the reference cell and the ramp reset. The
+ramp resets in two steps. While pre is high after a ramp (and through the
+wake) the ramp and the reset plate of its kick capacitor sit on a local copy
+of vref_lo, a small amplifier that takes the ramp's 2.4 pC. For the 15
+cycles before the next release they sit on the pin, which then gives only
+the copy's error. After a full-scale ramp the reset takes 3 to 10 fC from
+vref_lo (lo_reset_charge_fc of the ramp bench, schematic), and with the bus
+precharge vref_lo gives about 0.1 pC per conversion over a capture
+(ref_lo_charge_pc of the drift captures, against 1.1 pC with a reset straight
+onto the pin).
+
+With each reference pin driven through 10 kOhm and 100 pF of decoupling, the
+codes at the temperature of calibration are exact (drift sweep at 27 C), so
+10 kOhm with at least 100 pF is the largest source impedance that the
+datasheet states. The pin's error at the cells' sampling edge is then still
+about 0.2 LSB above 27 C, because the buffer's power-up at the wake pushes
+charge into vref_lo through the bus precharge switch in mr_core. The
+project's own row for that error (pin_err_drift, 0.1 LSB) is missed and
+stands in signoff/pending. Through 1 kOhm the error is about 0.01 LSB.
 
 Specification
 -------------
@@ -768,6 +813,13 @@ run folders). The ones committed here come from the plot runs above.
    tt, ss_cold and ff_hot. Adjacent codes differ by 0.7 to 2.1 times the mean
    step, and the largest step is the carry into bit 7 (0x7F to 0x80) at every
    corner.
+
+.. figure:: code_drift.png
+
+   Code error of 0.8 V, 0.5 V and ref_lo against the temperature of the
+   capture, for a macro calibrated at tt and 27 C, with both references
+   through 10 kOhm and 100 pF (``make drift-sweep``, extracted core, the run
+   in the table above). The error follows the res_high_po ramp's slope.
 
 .. figure:: buffer_loop.png
 

@@ -304,10 +304,13 @@ it. No limit was eased.
        setting's own error.
      - Settings are judged against runs at reltol 1e-5. reltol 5e-5 with
        chgtol 1e-13 agreed with them on 28 of 28 raw counts, against 25 for
-       reltol 1e-4, and is now the capture's setting. ff_hot has no
-       reference, since the reference run stopped there.
-     - doc/failures.rst (Reference runs at reltol 1e-5), capture time points
-       in every run, pending capture_cost
+       reltol 1e-4, and became the capture's setting. On the circuit without
+       the unused and2 clock gate, xtrtol=7 added to it agreed on 27 of 27
+       against 25 and halved the time points, and is now in the capture
+       deck. ff_hot has no reference, since the reference run stopped there
+       both times.
+     - doc/failures.rst (Reference runs at reltol 1e-5, xtrtol=7 judged
+       against reference runs), capture time points in every run
    * - P3
      - high
      - The drift capture at ff_hot started with both pins near 0.1 V after a
@@ -321,11 +324,13 @@ it. No limit was eased.
      - medium
      - The block runs clocked the latch over a window fixed in advance, so a
        comparator with another offset stopped them.
-     - The short ramps are clocked over every accepted offset code (4 to 32)
-       at any committed trim, and the decisions are read around each ramp's
-       own preamp zero crossing.
-     - tests/scripts/test_clocked_window.py (offset codes 4 and 32, missing
-       and garbled crossings), block runs at every corner and seed
+     - A locating ramp on ref_lo, which runs past every accepted offset code
+       (4 to 32) at any committed trim, finds the decision first, and each
+       short ramp is clocked over a window placed from it. The decisions are
+       read around each ramp's own preamp zero crossing.
+     - tests/scripts/test_clocked_window.py (offset codes 4 and 32 at trims
+       1 and 254, slopes 8 % off nominal either way, missing and garbled
+       crossings), block runs at every corner and seed (clocked_margin_count)
    * - P5
      - medium
      - Cuts kept on local branches were lost.

@@ -184,6 +184,54 @@ Nets merged in a schematic
    made xschem exit 10 [make netlists]. Pin coordinates are now scanned for
    duplicates after each edit.
 
+Copy of vref_lo that settled too slowly
+   A first local copy of vref_lo for the two-step ramp reset had a
+   pfet_01v8 8/1 pair on a 2.5 uA tail (MCT 2/1), nfet 2/1 mirror loads, an
+   nfet 16/1 output with a 10 uA pfet 8/1 pull-up, about 1 pF of Miller
+   capacitance (MIM 22 x 22) with about 5 kOhm (res_high_po 0.69/10) and a
+   1/0.15 switch to the ramp. Its margin was 64.8 degrees at 3.5 MHz with
+   the ramp on it, but after a full-scale ramp it undershot to 0.164 V and
+   was still 14 mV low when pre fell, so vref_lo gave 46.6 fC [ramp, tt]. A
+   5 uA tail with 0.6 pF (MIM 17 x 17) and 4/0.5 mirrors gave 47 to 51
+   degrees and rang, ending 10 to 18 mV high (43 to 70 fC) [scratch copies
+   of the ramp and stability benches, tt]. About 20 kOhm (0.69/41) puts the
+   zero near the output pole with the ramp on the copy, and a 4/0.15 switch
+   shortens the step that the first stage integrates, which gives 67.8
+   degrees and 1.2 mV (7 fC) [ramp and stability, tt].
+
+Copy connected to the pin at the wake
+   With the first reset step enabled by pre and pd alone, scopy rose before
+   spin fell at the pd release, and the copy (held low in power-down)
+   pulled vref_lo 24 mV down through 1 kOhm [ramp, tt]. An inverter after
+   yc and weak pfet 0.42/1 pull-ups on scopy, with a 1/0.15 pull-down on
+   spin, open the pin switch first. What remains is a spike from the
+   channel charge of MRS and MKH, 17 fC in all.
+
+First reset step only after a ramp
+   A set-reset latch (set by go and cleared by pd, NOR gates of pfet 1/0.5
+   and nfet 0.5/0.5) kept the ramp on the pin through the wake. In mr_top
+   the comparator's start-up charge on the ramp then flowed into vref_lo
+   (about 200 fC, as with the old reset), and the drift capture read a pin
+   error of 0.560 LSB [capture_drift, tt; scratch wake deck of mr_top, tt].
+   With the ramp on the copy through the wake, mr_ramp gives 14.5 fC and
+   the pin error is 0.206 LSB. The latch was dropped.
+
+Copy output held on in power-down
+   A pfet 0.5/0.5 pulling the copy's output gate to vdda in power-down made
+   the copy start low at the wake. The ramp fell to 0 V and overshot to
+   0.299 V at 1.2 us [scratch copy of the ramp bench, tt], so it still
+   crossed 0.25 V during the wake. Dropped.
+
+Wake kick on vref_lo from the core
+   With both references through 10 kOhm and 100 pF, vref_lo jumps about 5 mV
+   at the pd release and is still 0.2 LSB high at the cells' sampling edge.
+   With each block's vref_lo on an ideal source in turn, mr_core alone
+   lifts the pin by 7.3 mV at its peak and 0.87 mV (0.37 LSB) at the sample,
+   and mr_ramp with the two-step reset by 0.16 mV and 0.05 mV [scratch wake
+   decks of mr_top, schematic core, tt]. The core pushes 777 fC into the pin
+   through the bus precharge as the buffer powers up and takes 497 fC back.
+   Open, in signoff/pending as pin_err_drift.
+
 Drawn core (mr_core)
 --------------------
 
@@ -366,7 +414,8 @@ Clocked window fixed in advance
    are read from two counts before to three after each ramp's own preamp
    zero crossing. Spans sized for each code (422 clocked counts against 630)
    were tried and dropped, so that every ramp whose slope is compared sees
-   the same latch activity.
+   the same latch activity. The span of 1 to 70 counts was itself replaced
+   later (Block runs clocked over every accepted offset).
 
 Model and its block runs
 ------------------------
@@ -757,3 +806,48 @@ Level-shifted comparator in the capture
    that time. The clocked window now covers every accepted offset, and the
    comparator with followers and shifters is in the macro again, resized for
    matching (Comparator sized for matching).
+
+Block runs clocked over every accepted offset
+   With every short ramp clocked over counts 1 to 70, each block run took
+   106,591 to 115,981 time points against about 43,000 before, in fifteen
+   capture and cal runs and the trim fault's three, and CI's CPU rose from
+   172.5 to 273.6 minutes [CI run of fb4c2b0]. It also moved the slope table,
+   because the latch's decisions load the ramp: the largest trim step went
+   from 1.13 to 1.58 times the mean at tt. A locating ramp now runs first in
+   a deck of its own (wake, sample, one unclocked ramp on ref_lo at the base
+   code, 1,308 time points), and each short ramp is clocked over a window
+   placed from its crossing count, scaled by the nominal slope ratio of its
+   code, widened by 10 % and three counts, and stretched to the widest
+   window (12 counts at an offset of 13), so that every compared ramp sees
+   the same number of decisions. The block run took 29,250 time points at
+   tt, with the same trim and offset, the largest step 1.10 times the mean,
+   and full ramps that agree with the superposed slopes within 0.031 to
+   0.050 % against 0.069 % [cal and capture_step, tt, extracted core].
+
+Unused ramp clock gate
+   mr_top kept an and2 cell that gated the clock with a_en for the
+   switched-capacitor ramp's clock pin, which the macro does not have. It
+   toggled at every clock edge and cost 16 % of the capture's time points
+   (37,839 against 44,806 over its first 6 us) [scratch copies of the
+   capture deck, tt, seed 1]. It was removed, and with it the mismatch draw
+   of every block after it changed.
+
+xtrtol=7 judged against reference runs
+   ngspice lowers trtol to 1 for a deck with XSPICE devices, while the
+   block and slope runs, which have none, keep its default of 7. The
+   capture decks of the CI run of fb4c2b0 were run again on the circuit
+   without the and2 cell, each at reltol 1e-5 (the reference), at the
+   setting then in use (reltol 5e-5, chgtol 1e-13) and with xtrtol=7 added
+   [scratch copies of the capture decks, extracted core, tt with four
+   channels, ss_cold, ff_hot and seeds 1 to 5]. The codes were those of
+   the old circuit, whose draw differs, so the seeds' conversions are not
+   calibrated ones: at seed 1 in[0] read over range and ref_hi was not
+   converted within the 19 us. Of the 27 raw counts that the references
+   gave, the setting in use agreed on 25 (at seed 5 it read in[0] and
+   ref_hi as 253 where the reference read 252) and xtrtol=7 on all 27. The references took 408,676 to 462,877 time
+   points, the setting in use 130,094 to 147,008 and xtrtol=7 70,475 to
+   77,864. At ff_hot the reference stopped again, with its time step too
+   small on the vccd source at 2.1 ns, and xtrtol=7 read ref_hi one count
+   higher than the setting in use (270 against 269). The capture deck now
+   runs with xtrtol=7.
+

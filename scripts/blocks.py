@@ -26,11 +26,16 @@ SHORT_COUNTS = 60
 # Calibration accepts offset codes of 4 to 32 at any trim from 1 to 254, and the
 # slope at trims 0 and 255 is 0.64 and 1.36 of the base code's (block runs at every
 # corner), so ref_lo's decision on a short ramp lies within the accepted offsets
-# scaled by those slopes. The latch is clocked over that span with a margin, since
-# every clocked count costs the latch's regeneration.
+# scaled by those slopes. The locating ramp runs that far at the base code.
 ACCEPTED_OFFSETS = (4, 32)
 TRIM_RANGE = (0.64, 1.36)
 SPAN_MARGIN = 2
+
+# Every clocked count costs the latch's regeneration, so each short ramp is clocked
+# only around its expected decision: the located count scaled by the nominal slope
+# ratio, widened by the ratio's error and a few counts.
+RATIO_ERROR = 0.1
+WINDOW_MARGIN = 3
 
 # counts read around the preamp's zero crossing, before and after it
 READ_BEFORE = 2
@@ -43,8 +48,9 @@ FIT_TOP_V = 0.72
 NOMINAL_SLOPE = 97.3e3
 
 
-def block_schedule():
-    """Wake and sample as a capture does, then the conversions that the model needs."""
+def block_schedule(windows):
+    """Wake and sample as a capture does, then the conversions that the model needs.
+    windows gives the clocked counts of each short code's ramp."""
     schedule = Schedule()
     cycle = wake(schedule) + 1
 
@@ -58,11 +64,12 @@ def block_schedule():
     # code. The latch is clocked through ref_lo's crossing, and each release is moved
     # by another part of a clock period, so the decisions show where in its cycle the
     # latch samples.
+    counts = short_counts(windows)
     for number, code in enumerate(SHORT_TRIMS):
         schedule.set_trim(cycle, code)
         shift = CLOCK_NS * number / len(SHORT_TRIMS)
-        _, cycle = convert(schedule, cycle + T_TRACK, REF_LO, short_counts(), shift_ns=shift,
-                           clocked=clocked_span())
+        _, cycle = convert(schedule, cycle + T_TRACK, REF_LO, counts, shift_ns=shift,
+                           clocked=windows[code])
 
     # every other cell read once, for the transfer of cell, bus and buffer
     for cell in range(2, 10):
@@ -77,19 +84,55 @@ def nominal_share(code):
 
 
 def clocked_span(codes=SHORT_TRIMS, offsets=ACCEPTED_OFFSETS, margin=SPAN_MARGIN):
-    """Counts of the short ramps over which the latch is clocked: ref_lo's decision
-    for every accepted offset code at any trim that calibration may commit.
-
-    Every short ramp is clocked over the same span, so that the ramps whose slopes
-    are compared see the same latch activity."""
+    """Counts of a ramp at the codes given that hold ref_lo's decision for every
+    accepted offset code at any trim that calibration may commit."""
     earliest = min(offsets[0] * nominal_share(1) / nominal_share(code) for code in codes)
     latest = max(offsets[1] * nominal_share(254) / nominal_share(code) for code in codes)
     return range(max(1, math.floor(earliest) - margin), math.ceil(latest) + margin + 1)
 
 
-def short_counts():
-    """Length of the short ramps, which run past their clocked span."""
-    return max(SHORT_COUNTS, clocked_span()[-1] + 4)
+def locate_counts():
+    """Length of the locating ramp at the base code."""
+    return clocked_span([BASE_TRIM])[-1] + 4
+
+
+def locate_schedule():
+    """Wake and sample, then one unclocked ramp on ref_lo at the base code."""
+    schedule = Schedule()
+    cycle = wake(schedule) + 1
+    convert(schedule, cycle, REF_LO, locate_counts(), trim=BASE_TRIM)
+    return schedule, edge_ns(schedule.marks[-1]["end"] + 2)
+
+
+def located_count(t_zero, release):
+    """Counts from the locating ramp's release to ref_lo's preamp zero crossing."""
+    if t_zero is None or not math.isfinite(t_zero):
+        raise MeasureError("locating ramp: no preamp zero crossing")
+    count = (t_zero - release) / (CLOCK_NS * 1e-9)
+    if not 0 < count < locate_counts():
+        raise MeasureError(f"locating ramp: preamp crossing {count:.2f} counts after the release, "
+                           f"outside its {locate_counts()} counts")
+    return count
+
+
+def clocked_windows(count, codes=SHORT_TRIMS, ratio_error=RATIO_ERROR, margin=WINDOW_MARGIN):
+    """Clocked counts of each short code's ramp, from ref_lo's crossing count at the
+    base code. Every window is as long as the widest, so that the ramps whose slopes
+    are compared see the same number of latch decisions."""
+    if not count > 0:
+        raise MeasureError(f"clocked windows: located count {count:g} is not positive")
+    bounds = {}
+    for code in codes:
+        expected = count * nominal_share(BASE_TRIM) / nominal_share(code)
+        bounds[code] = (max(1, math.floor(expected * (1 - ratio_error)) - margin),
+                        math.ceil(expected * (1 + ratio_error)) + margin)
+    width = max(last - first + 1 for first, last in bounds.values())
+    return {code: range(first, first + width) for code, (first, _) in bounds.items()}
+
+
+def short_counts(windows):
+    """Length of the short ramps, which run past their clocked counts."""
+    return max(SHORT_COUNTS, max(window[-1] for window in windows.values()) + 4)
 
 
 def read_window(t_zero, release, clocked):
@@ -107,6 +150,13 @@ def read_window(t_zero, release, clocked):
     return range(max(count - READ_BEFORE, clocked[0]), min(count + READ_AFTER, clocked[-1]) + 1)
 
 
+def window_margin(t_zero, release, clocked):
+    """Clocked counts between the preamp's zero crossing and the nearer end of its window."""
+    read_window(t_zero, release, clocked)
+    crossing = math.floor((t_zero - release) / (CLOCK_NS * 1e-9))
+    return min(crossing - clocked[0], clocked[-1] - crossing)
+
+
 def decision_bound(t_zero, release, clocked, decided):
     """Delays of the latch's sampling after its edge that one clocked ramp allows, as
     (low, high) in s, or None where it decided at the first count read or at none.
@@ -117,19 +167,6 @@ def decision_bound(t_zero, release, clocked, decided):
         return None
     edge = release + counts[seen.index(True)] * CLOCK_NS * 1e-9
     return t_zero - edge, t_zero - edge + CLOCK_NS * 1e-9
-
-
-def offset_reach(slopes, codes=SHORT_TRIMS):
-    """Lowest and highest offset codes whose decisions the clocked spans read at every
-    short code, with the calibration at any trim from 1 to 254 of the slope table."""
-    slowest = min(slopes[1:255])
-    fastest = max(slopes[1:255])
-    if not slowest > 0:
-        raise MeasureError("offset reach: a slope of the table is not positive")
-    span = clocked_span(codes)
-    low = max((span[0] + 1) * slopes[code] / slowest for code in codes)
-    high = min(span[-1] * slopes[code] / fastest for code in codes)
-    return low, high
 
 
 def slope_schedule(codes):
@@ -400,11 +437,12 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
     # while it regenerates. Each clocked ramp bounds that aperture by the edge at which
     # it decided and the edge before.
     threshold = 0.5 * float(os.environ.get("SIGNOFF_VDDD", "1.8"))
-    bounds = []
+    bounds, margins = [], []
     for entry in ramps:
         if not entry["clocked"]:
             continue
         release = edge_ns(entry["release"]) * 1e-9
+        margins.append(window_margin(entry["t_zero"], release, entry["clocked"]))
         bound = decision_bound(entry["t_zero"], release, entry["clocked"],
                                lambda count: at(cmp, release + count * CLOCK_NS * 1e-9 + 15e-9) > threshold)
         if bound is not None:
@@ -450,7 +488,6 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         crossing_errors.append((modelled - entry["t_zero"]) / 20e-9)
 
     step_min, step_max = step_spread(slopes)
-    reach = offset_reach(slopes)
     figures = {
         "pedestal_block_mv": (held[1] - inputs[1]) * 1e3,
         "slope_untrimmed_share": 0.3 / NOMINAL_SLOPE / (
@@ -463,8 +500,7 @@ def extract(folder, schedule, inputs=CAPTURE_INPUTS):
         "latch_window_ns": window * 1e9,
         "latch_misses": misses,
         "buffer_offset_lo_uv": (vbuf_read[REF_LO] - bus_read[REF_LO]) * 1e6,
-        "clocked_offset_low": reach[0],
-        "clocked_offset_high": reach[1],
+        "clocked_margin_count": min(margins),
         "trim_reversals": sum(1 for code in range(255) if slopes[code + 1] <= slopes[code]),
         "trim_step_min": step_min,
         "trim_step_max": step_max,
@@ -483,12 +519,31 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {value:.12e}\n")
 
 
+def locate(folder, timeout_s, reference=PLAIN_REFERENCE):
+    """ref_lo's decision count at the base code, from an unclocked ramp after the wake."""
+    schedule, stop_ns = locate_schedule()
+    deck = write_deck(folder, schedule, stop_ns, name="locate", reference=reference)
+    run_ngspice(deck, os.path.join(folder, "locate.log"), timeout_s)
+    data = read_wrdata(os.path.join(folder, "locate.txt"), ["time"] + probes())
+    preamp = data["v(xtop.xcomp.da)"] - data["v(xtop.xcomp.db)"]
+    release = edge_ns(schedule.marks[-1]["release"]) * 1e-9
+    try:
+        t_zero = crossing_time(data["time"], preamp, 0.0, rising=False, after=release + 20e-9)
+    except MeasureError:
+        t_zero = None
+    count = located_count(t_zero, release)
+    return count, read_time_points(os.path.join(folder, "locate.log"))
+
+
 def run(folder, timeout_s, reference=PLAIN_REFERENCE):
-    """Block run, fits and parameter file; returns the parameters and figures."""
-    schedule, stop_ns = block_schedule()
+    """Locating ramp, block run, fits and parameter file; returns the parameters and figures."""
+    count, locate_points = locate(folder, timeout_s, reference)
+    schedule, stop_ns = block_schedule(clocked_windows(count))
     deck = write_deck(folder, schedule, stop_ns, reference=reference)
     run_ngspice(deck, os.path.join(folder, "blocks.log"), timeout_s)
     parameters, figures = extract(folder, schedule)
+    figures["located_count"] = count
+    figures["locate_tranpoints"] = locate_points
     write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
     return parameters, figures
 

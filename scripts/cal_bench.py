@@ -40,7 +40,7 @@ def main():
         return 1
     figures = {name: block_figures[name] for name in
                ("trim_reversals", "trim_step_min", "trim_step_max", "trim_range_low",
-                "trim_range_high", "block_tranpoints")}
+                "trim_range_high", "block_tranpoints", "locate_tranpoints")}
 
     # A calibration or sweep that fails leaves its figures unprinted, so that their
     # rows fail, while the block runs' own figures still stand.

@@ -286,9 +286,13 @@ def capture_figures(folder, events, codes, raws, trim, offset, reference):
         return {"iavdd_ua": -average(time, data["i(vdda)"], release + 1.5e-6, release + 12e-6) * 1e6}
 
     def ramp_wake():
-        # the first ramp after the wake against the last ramp, both at the loaded trim
+        # The first ramp after the wake against the last ramp, both at the loaded trim.
+        # Levels are taken from the first ramp's release, because the ramp rests on
+        # the local copy of vref_lo through the wake and may pass 0.25 V there.
+        first = min(raws.values(), key=lambda event: event["time_ns"])
+        t_first = (first["time_ns"] - (first["raw"] + 1) * CLOCK_NS) * 1e-9 - 1e-9
         return {"ramp_wake_err_pct": ramp_wake_error_pct(
-            crossing_time(time, ramp, 0.25, after=release), crossing_time(time, ramp, 0.60, after=release),
+            crossing_time(time, ramp, 0.25, after=t_first), crossing_time(time, ramp, 0.60, after=t_first),
             crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))}
 
     def buffer_offset():

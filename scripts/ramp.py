@@ -1,4 +1,4 @@
-"""Slope, start, linearity, wake, supply and temperature figures of the ramp bench."""
+"""Slope, start, linearity, wake, reset charge, supply and temperature figures of the ramp bench."""
 
 import os
 import re
@@ -6,8 +6,8 @@ import sys
 
 import numpy
 
-from measure import (MeasureError, average, crossing_time, post_main, read_wrdata,
-                     value_at)
+from measure import (MeasureError, average, check_span, crossing_time, pin_charge, post_main,
+                     read_wrdata, value_at)
 
 RAMP_LSB = 1.95e-3
 NOMINAL_SLOPE = 97.3e3
@@ -29,6 +29,17 @@ RUN_FROM, RUN_TO = 3.4e-6, 5.4e-6
 OFF_FROM, OFF_TO = 0.5e-6, 0.95e-6
 
 COLUMNS = ["time", "v(ramp)", "v(vref_lo)", "i(vdda)"]
+
+# reset after the wake run's ramp passes full scale: pre is high for the first
+# step, then the ramp sits on the pin until the next release
+PRE_HIGH = 120e-9
+RESET_GAP = 420e-9
+RESET_LEAD = 5e-9
+COPY_AVERAGE = 10e-9
+REF_LO = 0.2
+FULL_SCALE = 0.79
+REF_LO_RESISTANCE = 1e3
+RESET_COLUMNS = ["time", "v(ramp)", "v(vref_lo)", "v(x1.copy)"]
 
 # runs at each end of the temperature range, with the temperature asked
 TEMPERATURE_RUNS = {"cold": -40.0, "hot": 85.0}
@@ -67,6 +78,26 @@ def inl_lsb(time, ramp):
     inside = (time >= t_low) & (time <= t_top)
     line = LEVEL_LOW + (time[inside] - t_low) * slope
     return float(numpy.max(abs(ramp[inside] - line))) / RAMP_LSB
+
+
+def reset_figures(folder):
+    """Charge that vref_lo gives over the reset after a full-scale ramp (fC, drawn
+    from its source), and the copy's error at the end of the first step (mV).
+    The reset starts at the ramp's peak, where go falls."""
+    wave = read_wrdata(os.path.join(folder, "ramp_reset.txt"), RESET_COLUMNS)
+    time, ramp, pin, copy = (wave[name] for name in RESET_COLUMNS)
+    after = time > T_SEARCH
+    if not numpy.any(after):
+        raise MeasureError("reset: no data after the release")
+    t_reset = float(time[after][numpy.argmax(ramp[after])])
+    if value_at(time, ramp, t_reset) < FULL_SCALE:
+        raise MeasureError(f"reset: the ramp peaks at {value_at(time, ramp, t_reset):.3f} V, below full scale")
+    t_from, t_to = t_reset - RESET_LEAD, t_reset + RESET_GAP - RESET_LEAD
+    check_span(time, t_from, t_to, "reset")
+    charge = pin_charge(time, pin, REF_LO, REF_LO_RESISTANCE, 0.0, t_from, t_to)
+    t_end = t_reset + PRE_HIGH - RESET_LEAD
+    error = average(time, copy - pin, t_end - COPY_AVERAGE, t_end)
+    return {"lo_reset_charge_fc": charge * 1e15, "copy_offset_mv": error * 1e3}
 
 
 def window_slope(time, ramp):
@@ -177,6 +208,7 @@ def measure(folder, temperature=None):
     time, ramp, _, supply = read_run(folder, "wake")
     figures["wake_err_pct"] = abs(window_slope(time, ramp) / settled_window - 1) * 100
     figures["ipd_ua"] = -average(time, supply, OFF_FROM, OFF_TO) * 1e6
+    figures.update(reset_figures(folder))
 
     # each supply stepped alone
     for supply_name in ["vdda", "vccd"]:

@@ -62,7 +62,10 @@ OPTIONS = "klu bypass=1 reltol=1e-4 method=gear"
 # The capture runs at reltol 5e-5 with chgtol 1e-13, 38 % fewer time points. Against
 # runs at reltol 1e-5 it agreed on all 28 raw counts of tt, ss_cold and five seeds,
 # where reltol 1e-4 alone agreed on 25 (the circuit of 1ba9eb7, extracted core).
-CAPTURE_OPTIONS = "klu bypass=1 reltol=5e-5 chgtol=1e-13 method=gear gminsteps=0"
+# ngspice lowers trtol to 1 for a deck with XSPICE devices, and xtrtol=7 gives it back
+# the value that the block runs have, which halves the capture's time points with
+# the same agreement with the reference runs (doc/failures.rst).
+CAPTURE_OPTIONS = "klu bypass=1 reltol=5e-5 chgtol=1e-13 method=gear gminsteps=0 xtrtol=7"
 
 
 def prologue(title, folder, options=OPTIONS):

@@ -29,12 +29,9 @@ xd_t7 t7 vssd vssd vccd vccd t7_a sky130_fd_sc_hd__buf_2
 xd_pd a_en vssd vssd vccd vccd pd_a sky130_fd_sc_hd__inv_2
 xd_cmp cmp_a vssd vssd vccd vccd cmp sky130_fd_sc_hd__buf_2
 
-* ramp clock, held low while the analog blocks are powered down
-xd_clk clk a_en vssd vssd vccd vccd clk_a sky130_fd_sc_hd__and2_2
-
 xbias pd_a ib_buf ib_comp ib_ramp vdda vssa mr_bias
 xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 vref_lo vref_hi wr_a rd0_a rd1_a rd2_a rd3_a rd4_a rd5_a rd6_a rd7_a rd8_a rd9_a rd10_a rd11_a pre_a pd_a ib_buf vbuf bus vdda vssa mr_core
-xramp vref_lo vref_hi go_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a vi vi ramp ib_ramp pd_a vdda vssa mr_ramp
+xramp vref_lo vref_hi go_a pre_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a vi vi ramp ib_ramp pd_a vdda vssa mr_ramp
 xcomp ramp vbuf clk_latch cmp_a ib_comp pd_a vdda vssa mr_comp
 
 * vbuf hold capacitor, limits the buffer's noise bandwidth
@@ -49,7 +46,6 @@ xd_clk_latch clk a_en len_a vssd vssd vccd vccd clk_latch sky130_fd_sc_hd__and3_
 * estimated wire loads
 cw_ramp ramp vssa 20f
 cw_vbuf vbuf vssa 20f
-cw_clk clk_a vssa 10f
 cw_clk_latch clk_latch vssa 10f
 cw_cmp cmp_a vssa 5f
 cw_wr wr_a vssa 5f

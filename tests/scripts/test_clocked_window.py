@@ -23,33 +23,111 @@ def latch(t_zero):
     return lambda count: RELEASE + count * PERIOD + APERTURE >= t_zero
 
 
-class SpanTest(unittest.TestCase):
+def located(offset, calibrated):
+    """Count of ref_lo's crossing on the locating ramp at the base code."""
+    return offset * blocks.nominal_share(calibrated) / blocks.nominal_share(blocks.BASE_TRIM)
+
+
+class LocateTest(unittest.TestCase):
+    def test_locating_ramp_holds_every_accepted_offset(self):
+        # 32 x 1.357 / 1.001 = 43.4 counts at the base code, span to 46, ramp of 50
+        self.assertEqual(blocks.locate_counts(), 50)
+        self.assertLess(located(32, 254), blocks.locate_counts() - 4)
+        self.assertGreater(located(4, 1), 2)
+
+    def test_located_count(self):
+        self.assertAlmostEqual(blocks.located_count(RELEASE + 15.5 * PERIOD, RELEASE), 15.5)
+        self.assertAlmostEqual(blocks.located_count(RELEASE + 43.0 * PERIOD, RELEASE), 43.0)
+
+    def test_failures(self):
+        cases = {
+            "missing": None,
+            "garbled": float("nan"),
+            "infinite": math.inf,
+            "before the release": RELEASE - 3 * PERIOD,
+            "after the ramp": RELEASE + 51 * PERIOD,
+        }
+        for name, t_zero in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                blocks.located_count(t_zero, RELEASE)
+
+    def test_schedule_is_one_unclocked_ramp_on_ref_lo(self):
+        schedule, stop_ns = blocks.locate_schedule()
+        self.assertEqual(len(schedule.marks), 1)
+        mark = schedule.marks[0]
+        self.assertEqual((mark["cell"], mark["trim"], mark["counts"]), (blocks.REF_LO, blocks.BASE_TRIM, 50))
+        self.assertIsNone(mark["clocked"])
+        self.assertEqual(schedule.clock_edges, [])
+        self.assertGreater(stop_ns, edge_ns(mark["end"]))
+
+
+class WindowTest(unittest.TestCase):
+    def test_known_windows(self):
+        windows = blocks.clocked_windows(15.0)
+        # 15 counts at the base code; 15 x 1.0014 / 0.6391 = 23.5 at code 0, the widest
+        self.assertEqual((windows[0x00][0], windows[0x00][-1]), (18, 29))
+        self.assertEqual((windows[0x80][0], windows[0x80][-1]), (10, 21))
+        self.assertEqual(sorted(windows), sorted(blocks.SHORT_TRIMS))
+        self.assertEqual({len(window) for window in windows.values()}, {12})
+
     def test_every_accepted_offset_is_read(self):
-        span = blocks.clocked_span()
-        for code in blocks.SHORT_TRIMS:
-            for offset in blocks.ACCEPTED_OFFSETS:
-                for calibrated in (1, 128, 254):
-                    with self.subTest(code=code, offset=offset, calibrated=calibrated):
+        for offset in blocks.ACCEPTED_OFFSETS:
+            for calibrated in (1, 128, 254):
+                windows = blocks.clocked_windows(located(offset, calibrated))
+                for code in blocks.SHORT_TRIMS:
+                    with self.subTest(offset=offset, calibrated=calibrated, code=code):
                         t_zero = crossing(offset, calibrated, code)
-                        counts = blocks.read_window(t_zero, RELEASE, span)
-                        self.assertGreaterEqual(counts[0], span[0])
-                        self.assertLessEqual(counts[-1], span[-1])
-                        self.assertLess(counts[0], (t_zero - RELEASE) / PERIOD)
+                        low, high = blocks.decision_bound(t_zero, RELEASE, windows[code], latch(t_zero))
+                        self.assertLessEqual(low, APERTURE)
+                        self.assertGreater(high, APERTURE)
+                        self.assertAlmostEqual(high - low, PERIOD)
 
-    def test_known_spans(self):
-        # 32 x 1.357 / 1.001 = 43.4 counts at the base code, 67.9 at code 0
-        self.assertEqual((blocks.clocked_span([0x80])[0], blocks.clocked_span([0x80])[-1]), (1, 46))
-        self.assertEqual((blocks.clocked_span([0x00])[0], blocks.clocked_span([0x00])[-1]), (2, 70))
-        self.assertEqual((blocks.clocked_span()[0], blocks.clocked_span()[-1]), (1, 70))
-        self.assertEqual(blocks.short_counts(), 74)
+    def test_slope_off_nominal_either_way(self):
+        # the true slope ratio of a short code 8 % off the nominal one, both ways
+        for offset in blocks.ACCEPTED_OFFSETS:
+            windows = blocks.clocked_windows(located(offset, 128))
+            for code in (0x00, 0xC0, 0x81):
+                for error in (0.92, 1.08):
+                    with self.subTest(offset=offset, code=code, error=error):
+                        count = offset * blocks.nominal_share(128) / (blocks.nominal_share(code) * error)
+                        t_zero = RELEASE + count * PERIOD
+                        self.assertIsNotNone(blocks.decision_bound(t_zero, RELEASE, windows[code],
+                                                                   latch(t_zero)))
 
-    def test_one_span_for_every_short_ramp(self):
-        schedule, _ = blocks.block_schedule()
-        clocked = [mark for mark in schedule.marks if mark["clocked"]]
-        self.assertEqual(sorted(mark["trim"] for mark in clocked), sorted(blocks.SHORT_TRIMS))
-        for mark in clocked:
-            self.assertEqual(mark["clocked"], blocks.clocked_span())
-            self.assertLess(mark["clocked"][-1], mark["counts"])
+    def test_short_ramps_run_past_their_windows(self):
+        for count in (3.0, 15.0, 43.0):
+            windows = blocks.clocked_windows(count)
+            schedule, _ = blocks.block_schedule(windows)
+            clocked = [mark for mark in schedule.marks if mark["clocked"]]
+            self.assertEqual(sorted(mark["trim"] for mark in clocked), sorted(blocks.SHORT_TRIMS))
+            for mark in clocked:
+                with self.subTest(count=count, code=mark["trim"]):
+                    self.assertEqual(mark["clocked"], windows[mark["trim"]])
+                    self.assertLess(mark["clocked"][-1], mark["counts"])
+        self.assertEqual(blocks.short_counts(blocks.clocked_windows(15.0)), 60)
+        self.assertGreater(blocks.short_counts(blocks.clocked_windows(43.0)), 60)
+
+    def test_fewer_clocked_counts_than_one_span(self):
+        windows = blocks.clocked_windows(15.0)
+        clocked = sum(len(window) for window in windows.values())
+        self.assertLess(clocked, 0.25 * len(blocks.SHORT_TRIMS) * len(blocks.clocked_span()))
+
+    def test_non_positive_count_fails(self):
+        for count in (0.0, -4.0, float("nan")):
+            with self.subTest(count=count), self.assertRaises(MeasureError):
+                blocks.clocked_windows(count)
+
+
+class WindowMarginTest(unittest.TestCase):
+    def test_known_margins(self):
+        t_zero = RELEASE + 15.5 * PERIOD
+        self.assertEqual(blocks.window_margin(t_zero, RELEASE, range(10, 21)), 5)
+        self.assertEqual(blocks.window_margin(t_zero, RELEASE, range(12, 21)), 3)
+        self.assertEqual(blocks.window_margin(t_zero, RELEASE, range(10, 18)), 2)
+
+    def test_crossing_outside_the_window_fails(self):
+        with self.assertRaises(MeasureError):
+            blocks.window_margin(RELEASE + 25.5 * PERIOD, RELEASE, range(10, 21))
 
 
 class ReadWindowTest(unittest.TestCase):
@@ -107,39 +185,6 @@ class DecisionBoundTest(unittest.TestCase):
         t_zero = RELEASE + 50.5 * PERIOD
         with self.assertRaises(MeasureError):
             blocks.decision_bound(t_zero, RELEASE, range(1, 47), latch(t_zero))
-
-
-class OffsetReachTest(unittest.TestCase):
-    def nominal(self):
-        return [blocks.nominal_share(code) for code in range(256)]
-
-    def test_nominal_table_reaches_every_accepted_offset(self):
-        low, high = blocks.offset_reach(self.nominal())
-        self.assertLessEqual(low, blocks.ACCEPTED_OFFSETS[0])
-        self.assertGreaterEqual(high, blocks.ACCEPTED_OFFSETS[1])
-        # 70 counts at code 0 (0.64) over the fastest plausible trim (1.355)
-        self.assertAlmostEqual(high, 70 * blocks.nominal_share(0) / blocks.nominal_share(254), delta=0.5)
-
-    def test_wider_trim_range_shrinks_the_reach(self):
-        slopes = [0.5 + code / 255 for code in range(256)]
-        low, high = blocks.offset_reach(slopes)
-        self.assertLess(high, blocks.offset_reach(self.nominal())[1])
-        self.assertGreater(low, blocks.offset_reach(self.nominal())[0])
-
-    def test_one_slow_short_code_either_way(self):
-        for code in (0x00, 0xC0):
-            slopes = self.nominal()
-            slopes[code] *= 0.5
-            with self.subTest(code=code):
-                _, high = blocks.offset_reach(slopes)
-                expected = blocks.clocked_span()[-1] * slopes[code] / max(slopes[1:255])
-                self.assertAlmostEqual(high, expected)
-
-    def test_non_positive_slope_fails(self):
-        slopes = self.nominal()
-        slopes[7] = 0.0
-        with self.assertRaises(MeasureError):
-            blocks.offset_reach(slopes)
 
 
 class LatchEnableTest(unittest.TestCase):

@@ -30,6 +30,25 @@ def wave(share=1.0, start_lsb=10.0, bump_lsb=0.0, run_ua=38.0, off_ua=5e-5, end=
     return "\n".join(lines) + "\n"
 
 
+def reset_wave(peak=0.82, t_reset=8.5e-6, pin_mv=0.0, copy_mv=0.0, step=1e-9):
+    """wrdata text of the wake run's reset: the ramp rises to peak at t_reset and
+    resets, the copy sits copy_mv from the pin through the first step, and the pin
+    sits pin_mv above its 0.2 V source from 150 to 250 ns after t_reset."""
+    slope = (peak - 0.18) / (t_reset - ramp.T_GO)
+    lines = [" time v(ramp) v(vref_lo) v(x1.copy)"]
+    times = [k * 10e-9 for k in range(int(round(t_reset / 10e-9)))]
+    times += [t_reset + k * step for k in range(int(round(600e-9 / step)) + 1)]
+    for t in times:
+        if t <= t_reset:
+            v = 0.18 + slope * max(0.0, t - ramp.T_GO)
+        else:
+            v = 0.2
+        pin = 0.2 + (pin_mv * 1e-3 if 150e-9 <= t - t_reset <= 250e-9 else 0.0)
+        copy = pin + (copy_mv * 1e-3 if 0 < t - t_reset <= 120e-9 else 0.0)
+        lines.append(f" {t:.12e} {v:.12e} {pin:.12e} {copy:.12e}")
+    return "\n".join(lines) + "\n"
+
+
 def log(temperatures):
     """run.log text with a marker and an analysis line for each run."""
     lines = ["Circuit: * run at tt"]
@@ -55,10 +74,13 @@ class Ramp(unittest.TestCase):
             "hot": {"share": 0.9995, "start_lsb": 10.1, "end": 10e-6},
         }
         self.temperatures = {"128": 27.0, "cold": -40.0, "hot": 85.0}
+        self.reset = {}
 
     def measure(self):
         for name, shape in self.runs.items():
             write(self.folder.name, f"ramp_{name}.txt", wave(**shape))
+        if self.reset is not None:
+            write(self.folder.name, "ramp_reset.txt", reset_wave(**self.reset))
         write(self.folder.name, "run.log", log(self.temperatures))
         return ramp.measure(self.folder.name, temperature=27.0)
 
@@ -86,6 +108,39 @@ class Ramp(unittest.TestCase):
         self.assertAlmostEqual(figures["ipd_ua"], 5e-5, places=12)
         self.runs["wake"]["share"] = 0.99
         self.assertAlmostEqual(self.measure()["wake_err_pct"], 1.0, places=6)
+
+    def test_reset_charge(self):
+        # 1 mV over 100 ns through 1 kOhm is 100 fC, given back to the source
+        self.reset = {"pin_mv": 1.0, "copy_mv": 2.0}
+        figures = self.measure()
+        self.assertAlmostEqual(figures["lo_reset_charge_fc"], -100.0, delta=1.0)
+        self.assertAlmostEqual(figures["copy_offset_mv"], 2.0, places=6)
+
+    def test_reset_charge_sign(self):
+        self.reset = {"pin_mv": -0.5, "copy_mv": -3.0}
+        figures = self.measure()
+        self.assertAlmostEqual(figures["lo_reset_charge_fc"], 50.0, delta=0.5)
+        self.assertAlmostEqual(figures["copy_offset_mv"], -3.0, places=6)
+
+    def test_reset_short_of_full_scale(self):
+        self.reset = {"peak": 0.6}
+        with self.assertRaises(MeasureError):
+            self.measure()
+
+    def test_reset_cut_short(self):
+        self.measure()
+        text = reset_wave().splitlines()
+        write(self.folder.name, "ramp_reset.txt", "\n".join(text[:-300]) + "\n")
+        with self.assertRaises(MeasureError):
+            ramp.measure(self.folder.name, temperature=27.0)
+
+    def test_reset_missing_or_garbled(self):
+        self.reset = None
+        with self.assertRaises(MeasureError):
+            self.measure()
+        write(self.folder.name, "ramp_reset.txt", reset_wave().replace("v(x1.copy)", "v(copy)"))
+        with self.assertRaises(MeasureError):
+            ramp.measure(self.folder.name, temperature=27.0)
 
     def test_supplies(self):
         figures = self.measure()
