@@ -172,14 +172,14 @@ reference over a res_high_po, whose slope falls 3.4 % from 27 to 85 C, so a
 macro calibrated at one temperature and captured at another reads several LSB
 off. The ramp bench gives the full-scale move at trim 0x80 from the corner's
 temperature to either end of -40 to 85 C as full_scale_temp_count (6.17
-counts at tt, ramp bench, schematic). The macro must be calibrated again
+counts at tt, ramp bench, schematic, CI run of bcb49be). The macro must be calibrated again
 after the temperature has moved. A switched-capacitor ramp that removes this
 is not in the macro yet (doc/failures.rst).
 
 The table gives the codes of a macro calibrated at tt and 27 C and then
 captured at five temperatures, with both references through 10 kOhm and
 100 pF (``make drift-sweep``, extracted core, run on the circuit of
-commit 6b1e1f4 before it was committed). The plot code_drift.png below shows
+commit bcb49be before it was committed). The plot code_drift.png below shows
 the same errors.
 
 .. list-table:: Codes after calibration at 27 C (drift sweep, tt, extracted core)
@@ -223,10 +223,11 @@ wake) the ramp and the reset plate of its kick capacitor sit on a local copy
 of vref_lo, a small amplifier that takes the ramp's 2.4 pC. For the 15
 cycles before the next release they sit on the pin, which then gives only
 the copy's error. After a full-scale ramp the reset takes 3 to 10 fC from
-vref_lo (lo_reset_charge_fc of the ramp bench, schematic), and with the bus
+vref_lo (lo_reset_charge_fc of the ramp bench, schematic, CI run of
+bcb49be), and with the bus
 precharge vref_lo gives about 0.1 pC per conversion over a capture
-(ref_lo_charge_pc of the drift captures, against 1.1 pC with a reset straight
-onto the pin).
+(ref_lo_charge_pc of the drift sweep, against 1.1 pC with a reset straight
+onto the pin in the CI run of fb4c2b0).
 
 With each reference pin driven through 10 kOhm and 100 pF of decoupling, the
 codes at the temperature of calibration are exact (drift sweep at 27 C), so
@@ -235,7 +236,8 @@ datasheet states. The pin's error at the cells' sampling edge is then still
 about 0.2 LSB above 27 C, because the buffer's power-up at the wake pushes
 charge into vref_lo through the bus precharge switch in mr_core. The
 project's own row for that error (pin_err_drift, 0.1 LSB) is missed and
-stands in signoff/pending. Through 1 kOhm the error is about 0.01 LSB.
+stands in signoff/pending. Through 1 kOhm the error is at most 0.011 LSB
+(pin_err of the captures, CI run of bcb49be).
 
 Specification
 -------------
@@ -576,12 +578,15 @@ core on its own. The flow rows are timed at the flow's own slow and fast
 library corners, and the logic rows do not depend on an analog corner, so they
 stand in the tt column.
 
-The table above is that of fb32cab. The comparator, the capture deck's
-integration setting and the block runs have changed since, so the rows that
-they bear on, and the rows added since, are given again here from the CI run
-of fb4c2b0 on a clean clone. The capture rows held in every run of it.
+The table above is that of fb32cab. The comparator, the ramp reset, the
+capture deck's integration setting and the block runs have changed since, so
+the rows that they bear on, and the rows added since, are given again here
+from the CI run of bcb49be on a clean clone. The capture rows held in every
+run of it. cal_inl reads 0.000 at ff_hot because every code transition of
+the model's sweep there falls at the same quarter-LSB step, the sweep's
+resolution.
 
-.. list-table:: Rows of the CI run of fb4c2b0
+.. list-table:: Rows of the CI run of bcb49be
    :header-rows: 1
    :widths: 28 12 22 10 10 10 8
 
@@ -602,7 +607,7 @@ of fb4c2b0 on a clean clone. The capture rows held in every run of it.
    * - convert_mismatch (five seeds)
      - 1.5 LSB
      - capture, extracted
-     - 0, 0, 1, 1, 1
+     - 0, 0, 0, 1, 1
      - \-
      - \-
      - met
@@ -611,36 +616,64 @@ of fb4c2b0 on a clean clone. The capture rows held in every run of it.
      - capture, model and extracted
      - 0
      - 0
-     - 0
+     - 1
+     - met
+   * - same_draw
+     - 100 uV
+     - capture, extracted
+     - 3.0
+     - 3.6
+     - 8.2
      - met
    * - active_current
      - 600 uA
      - capture, extracted
-     - 289
+     - 305
      - \-
      - \-
      - met
    * - pin_err
      - 0.1 LSB
      - capture, extracted
-     - 0.012
-     - 0.0072
-     - 0.013
+     - 0.0096
+     - 0.0063
+     - 0.011
      - met
    * - pin_err_drift
      - 0.1 LSB
      - capture_drift, extracted
-     - 0.52
-     - 0.62
-     - 0.43
+     - 0.206
+     - 0.250
+     - 0.152
      - open (pending)
-   * - drift_err_mid, drift_err_full, drift_err_ref_lo
+   * - drift_err_mid, drift_err_full
      - 1.5 LSB
      - capture_drift, extracted
-     - 5, 12, 5
-     - 6, 14, 4
-     - 2, 4, 5
+     - 3, 6
+     - 5, 10
+     - 5, 9
      - open (pending)
+   * - drift_err_ref_lo
+     - 1.5 LSB
+     - capture_drift, extracted
+     - 1
+     - 1
+     - 0
+     - met
+   * - ramp_reset_charge
+     - -30 to 30 fC
+     - ramp, schematic
+     - -7.0
+     - -9.8
+     - -3.0
+     - met
+   * - copy_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - 67.8
+     - 67.6
+     - 67.6
+     - met
    * - comp_ramp_load
      - 0.25 %/V
      - comp, schematic
@@ -658,30 +691,37 @@ of fb4c2b0 on a clean clone. The capture rows held in every run of it.
    * - buffer_phase_margin
      - 60 deg min
      - stability, schematic
-     - 70.7
-     - 71.9
-     - 68.8
+     - 70.4
+     - 71.1
+     - 68.6
+     - met
+   * - ramp_loop_phase_margin
+     - 60 deg min
+     - stability, schematic
+     - 97.3
+     - 94.7
+     - 99.0
      - met
    * - ramp_temperature
      - 0.3 count
      - ramp, schematic
-     - 6.16
+     - 6.17
      - 8.98
-     - 11.3
+     - 11.33
      - open (pending)
    * - cal_time
      - 80 us
      - cal, model
      - 67.39
-     - 68.11
+     - 68.17
      - 64.37
      - met
    * - cal_inl
      - 1 LSB
      - cal, model
-     - 0.224
-     - 0.198
-     - 0.202
+     - 0.199
+     - 0.163
+     - 0.000
      - met
    * - powerdown_current (stretch)
      - 1 uA

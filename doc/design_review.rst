@@ -257,10 +257,14 @@ levels. Findings N1 to N5 came out of it. No limit was eased.
      - high
      - Through 10 kOhm and 100 pF the ramp reset after a 0.8 V conversion
        lifts vref_lo and the next conversion reads low.
-     - The ramp must reset to a copy of vref_lo that the pin does not carry.
-       Not built yet.
-     - capture_drift (references through 10 kOhm and 100 pF,
-       ref_lo_charge_pc), pending reference_pins
+     - The ramp resets in two steps, first to a local copy of vref_lo, which
+       takes its charge, then to the pin, which gives only the copy's error
+       (3 to 10 fC after a full-scale ramp, against about 1.1 pC). The core's
+       bus precharge still lifts the pin at the wake, by about 0.2 LSB at the
+       sample.
+     - ramp (own row ramp_reset_charge), stability (own row
+       copy_phase_margin), capture_drift (references through 10 kOhm and 100
+       pF, ref_lo_charge_pc, drift_err_ref_lo met), pending pin_err_drift
    * - N5
      - low
      - Only 0.5 V tests the transfer between the references at every corner.

@@ -822,7 +822,10 @@ Block runs clocked over every accepted offset
    the same number of decisions. The block run took 29,250 time points at
    tt, with the same trim and offset, the largest step 1.10 times the mean,
    and full ramps that agree with the superposed slopes within 0.031 to
-   0.050 % against 0.069 % [cal and capture_step, tt, extracted core].
+   0.050 % against 0.069 % [cal and capture_step, tt, extracted core]. In
+   the CI run of bcb49be, with the two-step ramp reset, the block runs took
+   28,341 to 34,679 time points and the locating ramps 1,419 to 1,513, and
+   CI took 128.4 minutes of CPU and 24 min 33 s of wall time.
 
 Unused ramp clock gate
    mr_top kept an and2 cell that gated the clock with a_en for the

@@ -20,7 +20,8 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
  |                     mr_buf (unity, folded cascode)    |
  +---------------------------|---------------------------+
                              v vbuf (2 pF MIM)
- mr_ramp: V-to-I loop over res_high_po, 8-bit trim DAC --> Cr
+ mr_ramp: V-to-I loop over res_high_po, 8-bit trim DAC --> Cr,
+          reset to a local copy of vref_lo, then to the pin
           ramp --> mr_comp (followers, preamp, latch) --> cmp
  mr_bias: beta multiplier with start-up and power-down
  mr_ctrl: wake, sample, precharge, read, count, calibrate
@@ -29,10 +30,10 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-The figures below come from the CI run of commit fb4c2b0 on a clean clone
-(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs; 56 min
-26 s of wall time and 273.6 min of CPU, over the 150 min that CI allows for a
-two-core machine, see `signoff/pending`). In
+The figures below come from the CI run of commit bcb49be on a clean clone
+(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs; 24 min
+33 s of wall time and 128.4 min of user CPU, inside the 150 min that CI allows
+for a two-core machine). In
 signoff/modramp.toml the drawn core (mr_core) is simulated from its C
 extraction, and the other blocks as transistors from their xschem netlists
 with estimated wire loads, so the circuit rows are "extracted core". The
@@ -43,21 +44,21 @@ is given.
 
 | Row | Limit | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|
-| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | seed 4 | extracted core | met |
-| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 1 LSB | seed 3 | extracted core | met |
-| First valid code after pd release (wake_first_code) | 8 us | 6.93 us | seed 3 | extracted core | met |
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 0 LSB | all corners | extracted core | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 0 LSB | all corners | extracted core | met |
+| First valid code after pd release (wake_first_code) | 8 us | 6.91 us | ff_hot | extracted core | met |
 | Cells sampled (wake_sampled) | 10 | 10 | all | extracted core | met |
 | Trim held through power-down (wake_trim_held) | 1 | 1 | all | extracted core | met |
 | Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.064 us | ss_cold | extracted core | met |
 | Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 0 LSB | tt | extracted core | met |
-| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 3, 4, 5 | extracted core | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 4, 5 | extracted core | met |
 | 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | extracted core | met |
 | Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 0 LSB | tt | model and extracted core | met |
-| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | seeds 3, 4 | model and extracted core | met |
-| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 1.39 uV | ss_cold | extracted core | met |
-| Reference pins at the sample, through 1 kOhm (pin_err, own row) | 0.1 LSB | 0.013 LSB | ff_hot | extracted core | met |
-| Calibration time (cal_time) | 80 us | 68.1 us | ss_cold | model | met |
-| INL over a full sweep (cal_inl) | 1 LSB | 0.22 LSB | tt | model | met |
+| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | ff_hot, seeds 2, 3, 4 | model and extracted core | met |
+| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 8.19 uV | ff_hot | extracted core | met |
+| Reference pins at the sample, through 1 kOhm (pin_err, own row) | 0.1 LSB | 0.011 LSB | ff_hot | extracted core | met |
+| Calibration time (cal_time) | 80 us | 68.2 us | ss_cold | model | met |
+| INL over a full sweep (cal_inl) | 1 LSB | 0.20 LSB | tt | model | met |
 | Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all corners | block runs | met |
 | Controller bench failures (logic_bench) | 0 | 0 | | RTL and model | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
@@ -67,9 +68,9 @@ is given.
 | Pattern read-back (array_pattern) | 12 cells | 12 | all | extracted core | met |
 | NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.068 %FS | ff_hot | extracted core | met (tt 0.016, ss_cold 0.018) |
 | Droop over 100 us (hold_droop) | 1 LSB | 0.29 LSB | ff_hot | extracted core | met |
-| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 68.8 deg | ff_hot | schematic | met |
+| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 68.6 deg | ff_hot | schematic | met |
 | Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | schematic | met |
-| Analog current while converting (active_current) | 600 uA | 289 uA | tt | extracted core | met |
+| Analog current while converting (active_current) | 600 uA | 305 uA | tt | extracted core | met |
 | Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.229 uA | ff_hot | schematic | met |
 | Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.169 LSB | ff_hot | schematic | met |
 | Comparator's load on the ramp per volt of compared level (comp_ramp_load, own row) | 0.25 %/V | 0.0072 %/V | ff_hot | schematic | met |
@@ -77,33 +78,40 @@ is given.
 | Ramp slope, 150 mV step of vdda or vccd (ramp_supply_*, own rows) | 0.117 % | 0.038 % | ss_cold | schematic | met |
 | Full-scale move, vdda or vccd step (full_scale_supply_*, own rows) | 0.3 count | 0.146 count | ss_cold | schematic | met |
 | Full-scale move over temperature at trim 0x80 (ramp_temperature, own row) | 0.3 count | 11.3 counts | ff_hot | schematic | missed (tt 6.2, ss_cold 9.0) |
+| Charge from vref_lo at the ramp reset after full scale (ramp_reset_charge, own row) | -30 to 30 fC | -9.8 fC | ss_cold | schematic | met |
+| Phase margin of the local copy of vref_lo (copy_phase_margin, own row) | 60 deg | 67.6 deg | ss_cold | schematic | met |
 | Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | schematic | missed (tt 0.132, ss_cold 0.077) |
-| All ten rails at tt (rails_err, own row) | 1.5 LSB | 1 LSB | tt | extracted core | met |
-| Supplies stepped 150 mV in power-down (step_err_*, pin_err_step, own rows) | 1.5 LSB, 0.1 LSB | 0 LSB, 0.010 LSB | tt | extracted core | met |
-| Calibrated at one end of the range, captured at the other (drift_err_mid, drift_err_full, drift_err_ref_lo, own rows) | 1.5 LSB | 6, 14, 5 LSB | ss_cold, ss_cold, tt | extracted core | missed |
-| Reference pins at the sample, through 10 kOhm and 100 pF (pin_err_drift, own row) | 0.1 LSB | 0.62 LSB | ss_cold | extracted core | missed |
+| All ten rails at tt (rails_err, own row) | 1.5 LSB | 0.33 LSB | tt | extracted core | met |
+| Supplies stepped 150 mV in power-down (step_err_*, pin_err_step, own rows) | 1.5 LSB, 0.1 LSB | 0 LSB, 0.0088 LSB | tt | extracted core | met |
+| Calibrated at one end of the range, captured at the other (drift_err_mid, drift_err_full, own rows) | 1.5 LSB | 5, 10 LSB | ss_cold | extracted core | missed |
+| Same for ref_lo (drift_err_ref_lo, own row) | 1.5 LSB | 1 LSB | tt, ss_cold | extracted core | met |
+| Reference pins at the sample, through 10 kOhm and 100 pF (pin_err_drift, own row) | 0.1 LSB | 0.25 LSB | ss_cold | extracted core | missed |
 
 The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 128, 21, 52, 82, 113,
-143, 174, 204 and 234 at tt, and ref_lo and ref_hi read 0 and 256 (trim 89,
-offset 13). Calibrated at one end of the temperature range and captured at
-the other with the references through 10 kOhm and 100 pF, 0.8 V, 0.5 V and
-ref_lo read 268, 133 and 5 at tt (27 to 85 C), 270, 134 and 4 at ss_cold
-(-40 to 85 C) and 252, 126 and 5 at ff_hot (85 to -40 C), because the ramp
-current still follows a res_high_po and the ramp reset still takes about
-1.0 pC a conversion from vref_lo. The comparator now has matched followers
-and shifters in front of its pair, so it loads the ramp by 0.003 to 0.007 %
-per volt of compared level, against 0.71 to 4.13 % before. Three cuts of a
-switched-capacitor ramp missed their own figures and are recorded in
-doc/failures.rst, not in the repository.
+143, 174, 204 and 235 at tt, and ref_lo and ref_hi read 0 and 256 (trim 89,
+offset 13). The ramp now resets in two steps, first to a local copy of
+vref_lo that takes its charge and then to the pin, so vref_lo gives 3 to 10 fC
+after a full-scale ramp (ramp bench) and about 0.1 pC per conversion over a
+capture, against 1.1 pC before. Calibrated at one end of the temperature range
+and captured at the other with the references through 10 kOhm and 100 pF,
+0.8 V, 0.5 V and ref_lo read 262, 131 and 1 at tt (27 to 85 C), 266, 133 and 1
+at ss_cold (-40 to 85 C) and 247, 123 and 0 at ff_hot (85 to -40 C), because
+the ramp current still follows a res_high_po. At the temperature of
+calibration the codes are exact through 10 kOhm and 100 pF (`make
+drift-sweep`, doc/datasheet.rst). Three cuts of a switched-capacitor ramp
+missed their own figures and are recorded in doc/failures.rst, not in the
+repository.
 
-The capture deck runs at reltol 5e-5 with chgtol 1e-13, which agreed with
-reference runs at reltol 1e-5 on every raw count of seven draws (reltol 1e-4
-missed three). An 18 us capture took 150,800 to 160,500 transient time
-points and the ten-rail capture at tt 392,600, and each capture's block runs
-106,600 to 116,000 more, since their short ramps are now clocked over every
-accepted offset code. The planted faults (bias start-up, trim unit on the
-wrong bit, search comparison, and the layout's half-connected cell) were all
-caught.
+The capture deck runs at reltol 5e-5 with chgtol 1e-13 and xtrtol=7, which
+agreed with reference runs at reltol 1e-5 on all 27 raw counts of seven draws
+(the setting without xtrtol=7 agreed on 25). An 18 us capture took 72,700 to
+76,400 transient time points and the ten-rail capture at tt 184,500, against
+150,800 to 160,500 and 392,600 in the CI run of fb4c2b0. A locating ramp now
+places each short ramp's clocked window, so each capture's block runs took
+28,300 to 34,700 time points plus 1,400 to 1,500 for the locating ramp,
+against 106,600 to 116,000. The planted faults (bias start-up, trim unit on
+the wrong bit, search comparison, and the layout's half-connected cell) were
+all caught.
 
 The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) is also
 judged on its own in signoff/mr_core.toml: DRC in KLayout and Magic, LVS and C
