@@ -237,6 +237,12 @@ def pin_figures(time, wr, ref_lo, ref_hi, after):
             "pin_err_lsb": max(abs(low), abs(high))}
 
 
+def ramp_release(raw):
+    """Release of the ramp whose count a raw event reports, in s: the controller
+    reports the count at the edge after the decision."""
+    return (raw["time_ns"] - (raw["raw"] + 1) * CLOCK_NS) * 1e-9
+
+
 def capture_figures(folder, events, codes, raws, trim, offset, reference):
     """Figures of the transistor capture beside its codes. Each is measured on its own,
     so that one that cannot be measured leaves the others; returns the figures and the
@@ -289,16 +295,14 @@ def capture_figures(folder, events, codes, raws, trim, offset, reference):
         # The first ramp after the wake against the last ramp, both at the loaded trim.
         # Levels are taken from the first ramp's release, because the ramp rests on
         # the local copy of vref_lo through the wake and may pass 0.25 V there.
-        first = min(raws.values(), key=lambda event: event["time_ns"])
-        t_first = (first["time_ns"] - (first["raw"] + 1) * CLOCK_NS) * 1e-9 - 1e-9
+        t_first = ramp_release(min(raws.values(), key=lambda event: event["time_ns"])) - 1e-9
         return {"ramp_wake_err_pct": ramp_wake_error_pct(
             crossing_time(time, ramp, 0.25, after=t_first), crossing_time(time, ramp, 0.60, after=t_first),
             crossing_time(time, ramp, 0.25, last=True), crossing_time(time, ramp, 0.60, last=True))}
 
     def buffer_offset():
         # on ref_lo's read, at the end of its settling, where the block run takes it
-        t_release_lo = (raws[REF_LO]["time_ns"] - (raws[REF_LO]["raw"] + 1) * CLOCK_NS) * 1e-9
-        t_settled = t_release_lo - 1e-9
+        t_settled = ramp_release(raws[REF_LO]) - 1e-9
         return {"buffer_offset_lo_uv": (value_at(time, data["v(xtop.vbuf)"], t_settled)
                                         - value_at(time, data["v(xtop.bus)"], t_settled)) * 1e6}
 

@@ -98,6 +98,15 @@ class ConversionsTest(unittest.TestCase):
                 capture_bench.conversions(code_events(codes, raws), 0xc03)
 
 
+class RampReleaseTest(unittest.TestCase):
+    def test_known_release(self):
+        # 269 counts and the reporting edge: 270 periods before the event
+        self.assertAlmostEqual(capture_bench.ramp_release({"time_ns": 7865.109, "raw": 269}), 2465.109e-9,
+                               delta=1e-15)
+        self.assertAlmostEqual(capture_bench.ramp_release({"time_ns": 7865.109, "raw": 0}), 7845.109e-9,
+                               delta=1e-15)
+
+
 class CaptureFiguresTest(unittest.TestCase):
     """capture_figures measures each figure on its own."""
 
@@ -149,6 +158,36 @@ class CaptureFiguresTest(unittest.TestCase):
     def test_missing_column_fails(self):
         with self.assertRaises(MeasureError):
             self.figures(numpy.full_like(TIME, 0.2), skip=("v(xtop.wr_a)",))
+
+    def wake_figures(self, first_slope, last_slope):
+        """A ramp that rises past 0.25 V on the copy during the wake, then a first
+        ramp released at 3 us and a last one at 11 us, each 100 counts to its report."""
+        ramp = numpy.full_like(TIME, 0.2)
+        ramp[(TIME > 1.1e-6) & (TIME < 1.4e-6)] = 0.34
+        for start, slope in ((3e-6, first_slope), (11e-6, last_slope)):
+            inside = (TIME >= start) & (TIME < start + 6e-6)
+            ramp[inside] = 0.2 + slope * (TIME[inside] - start)
+        self.write_capture(ramp)
+        reports = {0: 3000.0, 1: 9000.0, 10: 9500.0, 11: 11000.0}
+        events = [{"kind": "wr_fall", "time_ns": RELEASE_NS + 1100}]
+        for chan, release_ns in reports.items():
+            events.append({"kind": "raw", "chan": chan, "raw": 100, "trim": 90, "time_ns": release_ns + 2020})
+            events.append({"kind": "code", "chan": chan, "code": 87, "trim": 90, "offset": 13,
+                           "time_ns": release_ns + 2040})
+        codes, raws = capture_bench.conversions(events, 0xc03)
+        return capture_bench.capture_figures(self.folder.name, events, codes, raws, 90, 13,
+                                             top_deck.PLAIN_REFERENCE)
+
+    def test_ramp_wake_from_the_first_release(self):
+        figures, failed = self.wake_figures(0.117e6, 0.117e6)
+        self.assertNotIn("ramp_wake", failed)
+        self.assertAlmostEqual(figures["ramp_wake_err_pct"], 0.0, delta=0.02)
+
+    def test_ramp_wake_sign(self):
+        steeper, _ = self.wake_figures(1.01 * 0.117e6, 0.117e6)
+        slower, _ = self.wake_figures(0.117e6, 1.01 * 0.117e6)
+        self.assertAlmostEqual(steeper["ramp_wake_err_pct"], 1.0, delta=0.05)
+        self.assertAlmostEqual(slower["ramp_wake_err_pct"], -1.0, delta=0.05)
 
 
 class DeckTest(unittest.TestCase):

@@ -11,6 +11,14 @@ PERIOD = 20e-9
 RELEASE = 2e-6
 APERTURE = 10e-9
 
+# crossings that no measurement may take
+BAD_CROSSINGS = {
+    "missing": None,
+    "garbled": float("nan"),
+    "infinite": math.inf,
+    "before the release": RELEASE - 3 * PERIOD,
+}
+
 
 def crossing(offset, calibrated, code):
     """Preamp zero crossing of a short ramp at code, for an offset code at the calibrated trim."""
@@ -40,13 +48,7 @@ class LocateTest(unittest.TestCase):
         self.assertAlmostEqual(blocks.located_count(RELEASE + 43.0 * PERIOD, RELEASE), 43.0)
 
     def test_failures(self):
-        cases = {
-            "missing": None,
-            "garbled": float("nan"),
-            "infinite": math.inf,
-            "before the release": RELEASE - 3 * PERIOD,
-            "after the ramp": RELEASE + 51 * PERIOD,
-        }
+        cases = dict(BAD_CROSSINGS, **{"after the ramp": RELEASE + 51 * PERIOD})
         for name, t_zero in cases.items():
             with self.subTest(name), self.assertRaises(MeasureError):
                 blocks.located_count(t_zero, RELEASE)
@@ -140,14 +142,8 @@ class ReadWindowTest(unittest.TestCase):
         self.assertEqual((counts[0], counts[-1]), (1, 5))
 
     def test_failures(self):
-        cases = {
-            "missing": None,
-            "garbled": float("nan"),
-            "infinite": math.inf,
-            "before the release": RELEASE - 3 * PERIOD,
-            "too early for the span": RELEASE + 1.5 * PERIOD,
-            "after the span": RELEASE + 46.5 * PERIOD,
-        }
+        cases = dict(BAD_CROSSINGS, **{"too early for the span": RELEASE + 1.5 * PERIOD,
+                                       "after the span": RELEASE + 46.5 * PERIOD})
         for name, t_zero in cases.items():
             with self.subTest(name), self.assertRaises(MeasureError):
                 blocks.read_window(t_zero, RELEASE, range(1, 47))
