@@ -226,18 +226,18 @@ the copy's error. After a full-scale ramp the reset takes 3 to 10 fC from
 vref_lo (lo_reset_charge_fc of the ramp bench, schematic, CI run of
 bcb49be), and with the bus
 precharge vref_lo gives about 0.1 pC per conversion over a capture
-(ref_lo_charge_pc of the drift sweep, against 1.1 pC with a reset straight
-onto the pin in the CI run of fb4c2b0).
+(ref_lo_charge_pc of the drift sweep, extracted core, against 1.1 pC with a
+reset straight onto the pin in the CI run of fb4c2b0).
 
 With each reference pin driven through 10 kOhm and 100 pF of decoupling, the
 codes at the temperature of calibration are exact (drift sweep at 27 C), so
 10 kOhm with at least 100 pF is the largest source impedance that the
 datasheet states. The pin's error at the cells' sampling edge is then still
-about 0.2 LSB above 27 C, because the buffer's power-up at the wake pushes
+about 0.2 LSB above 27 C (drift sweep, extracted core), because the buffer's power-up at the wake pushes
 charge into vref_lo through the bus precharge switch in mr_core. The
 project's own row for that error (pin_err_drift, 0.1 LSB) is missed and
 stands in signoff/pending. Through 1 kOhm the error is at most 0.011 LSB
-(pin_err of the captures, CI run of bcb49be).
+(pin_err of the captures, extracted core, CI run of bcb49be).
 
 Specification
 -------------

@@ -157,9 +157,10 @@ limit was eased.
        kept only where codes and figures do not move, and time-outs are sized
        for a machine four times slower per core. The capture only becomes
        short once its codes come from the model.
-     - capture (tranpoints and the block runs' block_tranpoints and
-       slope_tranpoints, codes loaded from the model); the CI wall time in
-       signoff/pending while it misses on the slow machine
+     - capture (tranpoints and the block runs' block_tranpoints,
+       locate_tranpoints and slope_tranpoints, codes loaded from the model);
+       CI on a clean clone of bcb49be took 24 min 33 s and 128.4 min of CPU
+       on 8 cores, within the 150 min that a two-core machine needs
    * - M3
      - high
      - With trim and offset taken from a model, every model error lands on
@@ -231,11 +232,11 @@ levels. Findings N1 to N5 came out of it. No limit was eased.
        132, because the ramp current is a reference over a res_high_po,
        whose slope falls 3.4 % from 27 to 85 C.
      - A switched-capacitor resistor in the V-to-I loop, so that the slope
-       per clock period is a ratio of MIM capacitors. Its first two cuts
-       missed their own figures and are not in the macro.
-     - capture_drift at every corner (own rows drift_err_mid, drift_err_full,
-       drift_err_ref_lo, pending), ramp (own row ramp_temperature,
-       pending)
+       per clock period is a ratio of MIM capacitors. Its three cuts missed
+       their own figures and are not in the macro.
+     - capture_drift at every corner (own rows drift_err_mid and
+       drift_err_full, pending; drift_err_ref_lo, met), ramp (own row
+       ramp_temperature, pending), make drift-sweep (datasheet)
    * - N2
      - medium
      - The comparator's ramp-side gate loaded the ramp by the compared level,
@@ -259,9 +260,10 @@ levels. Findings N1 to N5 came out of it. No limit was eased.
        lifts vref_lo and the next conversion reads low.
      - The ramp resets in two steps, first to a local copy of vref_lo, which
        takes its charge, then to the pin, which gives only the copy's error
-       (3 to 10 fC after a full-scale ramp, against about 1.1 pC). The core's
-       bus precharge still lifts the pin at the wake, by about 0.2 LSB at the
-       sample.
+       (3 to 10 fC after a full-scale ramp, ramp bench, schematic, CI run of
+       bcb49be, against about 1.1 pC). The core's bus precharge still lifts
+       the pin at the wake, by 0.15 to 0.25 LSB at the sample (capture_drift,
+       extracted core, same run).
      - ramp (own row ramp_reset_charge), stability (own row
        copy_phase_margin), capture_drift (references through 10 kOhm and 100
        pF, ref_lo_charge_pc, drift_err_ref_lo met), pending pin_err_drift
@@ -310,8 +312,8 @@ it. No limit was eased.
        chgtol 1e-13 agreed with them on 28 of 28 raw counts, against 25 for
        reltol 1e-4, and became the capture's setting. On the circuit without
        the unused and2 clock gate, xtrtol=7 added to it agreed on 27 of 27
-       against 25 and halved the time points, and is now in the capture
-       deck. ff_hot has no reference, since the reference run stopped there
+       against 25 and halved the time points (scratch copies of the capture
+       decks, extracted core), and is now in the capture deck. ff_hot has no reference, since the reference run stopped there
        both times.
      - doc/failures.rst (Reference runs at reltol 1e-5, xtrtol=7 judged
        against reference runs), capture time points in every run

@@ -811,7 +811,7 @@ Block runs clocked over every accepted offset
    With every short ramp clocked over counts 1 to 70, each block run took
    106,591 to 115,981 time points against about 43,000 before, in fifteen
    capture and cal runs and the trim fault's three, and CI's CPU rose from
-   172.5 to 273.6 minutes [CI run of fb4c2b0]. It also moved the slope table,
+   172.5 to 273.6 minutes [CI run of fb4c2b0, extracted core]. It also moved the slope table,
    because the latch's decisions load the ramp: the largest trim step went
    from 1.13 to 1.58 times the mean at tt. A locating ramp now runs first in
    a deck of its own (wake, sample, one unclocked ramp on ref_lo at the base
@@ -832,7 +832,7 @@ Unused ramp clock gate
    switched-capacitor ramp's clock pin, which the macro does not have. It
    toggled at every clock edge and cost 16 % of the capture's time points
    (37,839 against 44,806 over its first 6 us) [scratch copies of the
-   capture deck, tt, seed 1]. It was removed, and with it the mismatch draw
+   capture deck, tt, seed 1, extracted core]. It was removed, and with it the mismatch draw
    of every block after it changed.
 
 xtrtol=7 judged against reference runs
@@ -853,4 +853,12 @@ xtrtol=7 judged against reference runs
    small on the vccd source at 2.1 ns, and xtrtol=7 read ref_hi one count
    higher than the setting in use (270 against 269). The capture deck now
    runs with xtrtol=7.
+
+Ramp wake figure taken on the copy
+   With the ramp resting on the local copy of vref_lo through the wake, the
+   ramp rose to 0.344 V about 1.06 us in, while the copy started up, and the
+   capture's ramp_wake_err_pct, which took the first 0.25 V crossing after
+   the pd release, read -36.35 % [capture_drift, tt, extracted core, codes
+   unchanged]. It now takes its levels from the first ramp's release, found
+   from that conversion's raw count, and read -0.0019 % on the same run.
 

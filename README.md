@@ -91,20 +91,24 @@ The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 128, 21, 52, 82, 113,
 143, 174, 204 and 235 at tt, and ref_lo and ref_hi read 0 and 256 (trim 89,
 offset 13). The ramp now resets in two steps, first to a local copy of
 vref_lo that takes its charge and then to the pin, so vref_lo gives 3 to 10 fC
-after a full-scale ramp (ramp bench) and about 0.1 pC per conversion over a
-capture, against 1.1 pC before. Calibrated at one end of the temperature range
+after a full-scale ramp (ramp bench, schematic) and 0.06 to 0.11 pC per
+conversion over a capture (captures, extracted core), against 1.1 pC in the CI
+run of fb4c2b0. Calibrated at one end of the temperature range
 and captured at the other with the references through 10 kOhm and 100 pF,
 0.8 V, 0.5 V and ref_lo read 262, 131 and 1 at tt (27 to 85 C), 266, 133 and 1
-at ss_cold (-40 to 85 C) and 247, 123 and 0 at ff_hot (85 to -40 C), because
-the ramp current still follows a res_high_po. At the temperature of
-calibration the codes are exact through 10 kOhm and 100 pF (`make
-drift-sweep`, doc/datasheet.rst). Three cuts of a switched-capacitor ramp
+at ss_cold (-40 to 85 C) and 247, 123 and 0 at ff_hot (85 to -40 C)
+(capture_drift, extracted core), because the ramp current still follows a
+res_high_po. At the temperature of calibration the codes are exact through
+10 kOhm and 100 pF (`make drift-sweep` on the tree of bcb49be, extracted core,
+doc/datasheet.rst). Three cuts of a switched-capacitor ramp
 missed their own figures and are recorded in doc/failures.rst, not in the
 repository.
 
 The capture deck runs at reltol 5e-5 with chgtol 1e-13 and xtrtol=7, which
 agreed with reference runs at reltol 1e-5 on all 27 raw counts of seven draws
-(the setting without xtrtol=7 agreed on 25). An 18 us capture took 72,700 to
+(the setting without xtrtol=7 agreed on 25; scratch copies of the capture
+decks, extracted core, doc/failures.rst). In the CI run of bcb49be an 18 us
+capture took 72,700 to
 76,400 transient time points and the ten-rail capture at tt 184,500, against
 150,800 to 160,500 and 392,600 in the CI run of fb4c2b0. A locating ramp now
 places each short ramp's clocked window, so each capture's block runs took
