@@ -6,7 +6,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := mr_cell mr_buf mr_comp mr_ramp mr_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 COSIM := build/rtl/mr_ctrl_cosim.vvp
-LAYOUT := build/layout/mr_core.gds build/layout/mr_core.sp
+DRAWN := mr_core
+LAYOUT := $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
@@ -29,9 +30,12 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # the script checks its buffer table against the netlist and exits 1 on a difference
-build/layout/mr_core.gds: layout/mr_core.tcl build/xschem/mr_buf.spice build/xschem/mr_cell.spice
+# Each drawn block's script checks its device table against the block's netlist
+# and exits 1 on a difference.
+build/layout/mr_core.gds: build/xschem/mr_buf.spice build/xschem/mr_cell.spice
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mr_core.tcl < /dev/null > build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log
 
 # the core for LVS, without the estimated wire loads that the extraction replaces
 build/layout/mr_core.sp: spice/mr_core.sp

@@ -8,8 +8,8 @@ import numpy
 
 from measure import MeasureError, crossing_time, polyfit, read_time_points, read_wrdata
 from schedule import Schedule, T_TRACK, convert, wake
-from top_deck import (CAPTURE_INPUTS, CLOCK_NS, PLAIN_REFERENCE, DeckError, control_resistors, edge_ns,
-                      prologue, run_ngspice, sources, storage_node, top_instance)
+from top_deck import (CAPTURE_INPUTS, CLOCK_NS, OPTIONS, PLAIN_REFERENCE, DeckError, edge_ns, fill, includes,
+                      reference_values, run_ngspice, storage_node)
 
 CELLS = 12
 REF_LO = 10
@@ -192,29 +192,10 @@ def probes():
 
 def write_deck(folder, schedule, stop_ns, name="blocks", reference=PLAIN_REFERENCE):
     signals = " ".join(probes())
-    control = f"""
-.control
-set num_threads=1
-save {signals}
-tran 0.5n {stop_ns:.3f}n 0 5n
-rusage tranpoints traniter trantime
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {name}.txt {signals}
-.endc
-.end
-"""
-    # The clock and the latch enable run only where the latch's decisions are wanted:
-    # with the clock running throughout, the block run took 242,667 time points against
-    # 42,720, and the slope runs 405,350 against 23,319 (tt, extracted core).
-    deck = (prologue("modramp block runs: mr_top in open loop", folder)
-            + sources(clock=schedule.clock(), reference=reference) + "\n" + schedule.sources() + control_resistors()
-            + top_instance() + control)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return path
+    values = {"includes": includes(folder), "options": OPTIONS, "clock": schedule.clock(),
+              "schedule": schedule.sources().rstrip("\n"), "probes": signals, "stop_ns": f"{stop_ns:.3f}",
+              "name": name, **reference_values(reference)}
+    return fill("blocks.sp", values, os.path.join(folder, f"{name}.sp"))
 
 
 # fits

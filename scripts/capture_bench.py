@@ -8,6 +8,7 @@ largest source impedance of the datasheet."""
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -16,9 +17,9 @@ from measure import (LSB, MeasureError, analysis_temperatures, average, code_err
                      crossing_time, falling_edge, pin_charge, pin_error_lsb, read_events,
                      read_time_points, read_wrdata, ramp_wake_error_pct, settle_time, value_at, worst)
 from schedule import CAPTURE_NS, RELEASE_NS
-from top_deck import (CAPTURE_INPUTS, CAPTURE_OPTIONS, CLOCK_NS, CONTROLS, PLAIN_REFERENCE, ROOT, DeckError,
-                      ReferenceSource, control_resistors, held_levels, prologue, run_ngspice, sources,
-                      storage_node, top_instance)
+from top_deck import (CAPTURE_INPUTS, CAPTURE_OPTIONS, CLOCK_NS, PLAIN_REFERENCE, ROOT, DeckError,
+                      ReferenceSource, bias_current, fill, held_levels, includes, reference_values,
+                      run_ngspice, storage_node)
 
 REF_LO, REF_HI = 10, 11
 CHECKED = {"err_full_lsb": 0, "err_mid_lsb": 1, "err_ref_lo_lsb": REF_LO}
@@ -102,9 +103,8 @@ def calibrated_model(folder, mode, chan_en, parameters, figures, reference=PLAIN
 
 # transistors
 
-def bit_sources(name, code, width=8):
-    return "\n".join(f"v_{name}{bit} {name}{bit} 0 {'{vddd}' if code >> bit & 1 else 0}"
-                     for bit in range(width)) + "\n"
+def bit_levels(name, code, width=8):
+    return {f"{name}{bit}": "{vddd}" if code >> bit & 1 else "0" for bit in range(width)}
 
 
 def drift_temperature(corner_temp):
@@ -113,7 +113,7 @@ def drift_temperature(corner_temp):
 
 
 def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None, reference=PLAIN_REFERENCE):
-    """The macro with its controller in d_cosim, codes loaded in power-down."""
+    """benches/capture.sp: the macro with its controller in d_cosim, codes loaded in power-down."""
     vdda, vccd = "{vdd}", "{vddd}"
     if step:
         # a step towards mid-range, down from the top and typical supplies, up from the bottom
@@ -123,75 +123,27 @@ def capture_deck(folder, trim, offset, chan_en, stop_ns, step, temp=None, refere
                 f"{{vdd + (vdd < 1.7 ? {STEP_V} : -{STEP_V})}})")
         vccd = (f"pwl(0 {{vddd}} {at} {{vddd}} {ramp_end} "
                 f"{{vddd + (vddd < 1.7 ? {STEP_V} : -{STEP_V})}})")
-    enables = " ".join("high" if chan_en >> bit & 1 else "low" for bit in reversed(range(12)))
-    trims = " ".join(f"trim_in{bit}" for bit in reversed(range(8)))
-    offsets = " ".join(f"offset_in{bit}" for bit in reversed(range(8)))
-    digital = " ".join(f"d_{name}" for name in
-                       ["clk", "rst_n", "pd", "capture", "cal", "cal_load", "cmp"]
-                       + [f"chan_en{bit}" for bit in reversed(range(12))]
-                       + [f"trim_in{bit}" for bit in reversed(range(8))]
-                       + [f"offset_in{bit}" for bit in reversed(range(8))])
-    outputs = " ".join(f"d_{name}" for name in
-                       ["a_en", "wr", "pre", "go"] + [f"rd{k}" for k in reversed(range(12))]
-                       + [f"trim_dac{bit}" for bit in reversed(range(8))]
-                       + ["code_valid", "busy", "cal_done", "cal_fail"]
-                       + [f"code_chan{bit}" for bit in reversed(range(4))]
-                       + [f"code{bit}" for bit in reversed(range(9))]
-                       + [f"trim{bit}" for bit in reversed(range(8))]
-                       + [f"offset{bit}" for bit in reversed(range(8))])
-    driven = " ".join(f"d_{name}" for name in CONTROLS)
-    driven_nodes = " ".join(f"{name}_o" for name in CONTROLS)
+    bias = bias_current()
     probes = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)", "v(vref_hi)", "v(xtop.wr_a)",
-               "i(vdda)", "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]"]
-              + [f"v({storage_node(k)})" for k in range(10)])
-    saved = " ".join(probes)
-    written = " ".join(probe if not probe.startswith("@") else "ibias" for probe in probes)
+               "i(vdda)"] + re.findall(r"@\S+", bias) + [f"v({storage_node(k)})" for k in range(10)])
+    written = (["v(xtop.ramp)", "v(xtop.vbuf)", "v(xtop.bus)", "v(vref_lo)", "v(vref_hi)", "v(xtop.wr_a)",
+                "i(vdda)", "ibias"] + [f"v({storage_node(k)})" for k in range(10)])
+    values = {"includes": includes(folder), "options": CAPTURE_OPTIONS, "vdda": vdda, "vccd": vccd,
+              "held_levels": held_levels().rstrip("\n"),
+              "release_ns": f"{RELEASE_NS:.1f}", "release_end_ns": f"{RELEASE_NS + 0.1:.1f}",
+              "capture_ns": f"{CAPTURE_NS:.1f}", "capture_rise_ns": f"{CAPTURE_NS + 0.1:.1f}",
+              "capture_fall_ns": f"{CAPTURE_NS + 40:.1f}", "capture_end_ns": f"{CAPTURE_NS + 40.1:.1f}",
+              "saved": " ".join(probes), "written": " ".join(written), "bias_current": bias,
+              "temperature": "" if temp is None else f"option temp={temp:g}", "stop_ns": f"{stop_ns:.1f}",
+              **bit_levels("trim_in", trim), **bit_levels("offset_in", offset),
+              **{f"chan_en{bit}": "high" if chan_en >> bit & 1 else "low" for bit in range(12)},
+              **reference_values(reference)}
 
-    deck = prologue("modramp capture: codes from the model, wake and capture", folder, CAPTURE_OPTIONS)
-    deck += sources(vdda=vdda, vccd=vccd, reference=reference) + held_levels() + f"""
-* controller inputs
-vhigh high 0 {{vddd}}
-vlow low 0 0
-vrst rst_n 0 pwl(0 0 100n 0 100.1n {{vddd}})
-vpd pd 0 pwl(0 {{vddd}} {RELEASE_NS:.1f}n {{vddd}} {RELEASE_NS + 0.1:.1f}n 0)
-vload cal_load 0 pwl(0 0 210n 0 210.1n {{vddd}} 250n {{vddd}} 250.1n 0)
-vcap capture 0 pwl(0 0 {CAPTURE_NS:.1f}n 0 {CAPTURE_NS + 0.1:.1f}n {{vddd}} {CAPTURE_NS + 40:.1f}n {{vddd}} {CAPTURE_NS + 40.1:.1f}n 0)
-""" + bit_sources("trim_in", trim) + bit_sources("offset_in", offset) + f"""
-* One threshold, so that the bridge never passes an unknown level: Verilog
-* takes a step from 0 through x to 1 as two rising edges.
-aadc [clk rst_n pd capture low cal_load cmp {enables} {trims} {offsets}] [{digital}] adc
-.model adc adc_bridge(in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=50p fall_delay=50p)
-
-actrl [{digital}] [{outputs}] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["mr_ctrl_cosim.vvp"]
-
-adac [{driven}] [{driven_nodes}] dac
-.model dac dac_bridge(out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p)
-
-* ramp_go enables the latch clock too
-""" + control_resistors(latch_enable="go") + top_instance() + f"""
-.control
-set num_threads=1
-save {saved}
-{"" if temp is None else f"option temp={temp:g}"}
-tran 0.5n {stop_ns:.1f}n 0 5n
-rusage tranpoints traniter trantime
-let ibias = @m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata capture.txt {written}
-.endc
-.end
-"""
     # ngspice lowers the case of sim_args, so the controller is linked into the run folder
     link = os.path.join(folder, "mr_ctrl_cosim.vvp")
     if not os.path.exists(link):
         os.symlink(os.path.join(ROOT, "build", "rtl", "mr_ctrl_cosim.vvp"), link)
-    path = os.path.join(folder, "capture.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return path
+    return fill("capture.sp", values, os.path.join(folder, "capture.sp"))
 
 
 # figures

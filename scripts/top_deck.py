@@ -1,11 +1,13 @@
-"""ngspice decks around mr_top for the capture, block and calibration runs."""
+"""Fill and run the ngspice decks around mr_top: benches/capture.sp and benches/blocks.sp."""
 
 import os
 import re
+import string
 import subprocess
 from typing import NamedTuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
 CLOCK_NS = 20.0
 FIRST_EDGE_NS = 5.0
 BRIDGE_DELAY_NS = 0.05
@@ -68,8 +70,8 @@ OPTIONS = "klu bypass=1 reltol=1e-4 method=gear"
 CAPTURE_OPTIONS = "klu bypass=1 reltol=5e-5 chgtol=1e-13 method=gear gminsteps=0 xtrtol=7"
 
 
-def prologue(title, folder, options=OPTIONS):
-    """Title, kit models, corner, blocks, and the SPICE levels above them."""
+def includes(folder):
+    """Kit models and corner, the blocks, and the SPICE levels above them."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -78,13 +80,45 @@ def prologue(title, folder, options=OPTIONS):
     with open(cells_path, "w") as handle:
         handle.write(kit_cells())
 
-    lines = [title, f".include {header}", f".include {netlist}", f".include {cells_path}"]
+    lines = [f".include {header}", f".include {netlist}", f".include {cells_path}"]
     if not core_is_drawn():
         lines.append(f".include {ROOT}/spice/mr_core.sp")
     lines.append(f".include {ROOT}/spice/mr_top.sp")
-    if options:
-        lines.append(f".options {options}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines)
+
+
+def deck_levels(text):
+    """Levels of the rail and reference sources of a deck, in the order of CAPTURE_INPUTS."""
+    found = dict(re.findall(r"^v_(in\d+|vref_lo|vref_hi) \S+ 0 (\S+)$", text, re.M))
+    names = [f"in{k}" for k in range(10)] + ["vref_lo", "vref_hi"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DeckError(f"no source for {', '.join(missing)}")
+    try:
+        return [float(found[name]) for name in names]
+    except ValueError as error:
+        raise DeckError(f"a source level is not a number: {error}") from None
+
+
+def fill(template, values, path, benches=BENCHES):
+    """Write benches/<template> to path with every ${name} of it set from values.
+
+    A name that the deck has and values lacks, or the other way round, fails, and so
+    do rail levels that differ from CAPTURE_INPUTS, which the model is given."""
+    with open(os.path.join(benches, template)) as handle:
+        text = handle.read()
+    if deck_levels(text) != CAPTURE_INPUTS:
+        raise DeckError(f"{template}: the rail levels are not those of CAPTURE_INPUTS")
+    names = set(re.findall(r"\$\{(\w+)\}", text))
+    missing = sorted(names - set(values))
+    unused = sorted(set(values) - names)
+    if missing or unused:
+        raise DeckError(f"{template}: no value for {missing}, no place for {unused}")
+    if re.search(r"\$(?!\{\w+\})", text):
+        raise DeckError(f"{template}: a $ that is not a ${{name}}")
+    with open(path, "w") as handle:
+        handle.write(string.Template(text).substitute({name: str(value) for name, value in values.items()}))
+    return path
 
 
 def core_is_drawn():
@@ -110,26 +144,15 @@ class ReferenceSource(NamedTuple):
 PLAIN_REFERENCE = ReferenceSource(1e3, 0.0)
 
 
-def sources(inputs=CAPTURE_INPUTS, vdda="{vdd}", vccd="{vddd}", clock=True,
-            reference=PLAIN_REFERENCE):
-    """Supplies, and the rails, references and clock through their source impedance."""
-    if len(inputs) != 12:
-        raise DeckError(f"{len(inputs)} input levels, not 12")
+def reference_values(reference=PLAIN_REFERENCE):
+    """The reference pins' series resistance and decoupling, as a deck takes them."""
     if not reference.resistance > 0 or reference.decoupling < 0:
         raise DeckError(f"reference source {reference} is not a resistance and a decoupling")
-    names = [f"in{k}" for k in range(10)] + ["vref_lo", "vref_hi"]
-    lines = [f"vdda vdda 0 {vdda}", f"vccd vccd 0 {vccd}", ""]
-    for name, level in zip(names, inputs):
-        lines.append(f"v_{name} {name}_src 0 {level}")
-        if name.startswith("vref"):
-            lines.append(f"r_{name} {name}_src {name} {reference.resistance:g}")
-            if reference.decoupling:
-                lines.append(f"c_{name} {name} 0 {reference.decoupling:g}")
-        else:
-            lines.append(f"r_{name} {name}_src {name} 1k")
-    wave = clock if isinstance(clock, str) else "pulse(0 {vddd} 5n 100p 100p 9.9n 20n)" if clock else "0"
-    lines += ["", f"vclk clk_src 0 {wave}", "rclk clk_src clk 200"]
-    return "\n".join(lines) + "\n"
+    values = {"reference_ohm": f"{reference.resistance:g}"}
+    for name in ("lo", "hi"):
+        values[f"decoupling_{name}"] = (f"c_vref_{name} vref_{name} 0 {reference.decoupling:g}"
+                                        if reference.decoupling else "* no decoupling")
+    return values
 
 
 def held_levels(inputs=CAPTURE_INPUTS):
@@ -147,20 +170,33 @@ def held_levels(inputs=CAPTURE_INPUTS):
     return "".join(f".ic v({node})={level:g}\n" for node, level in levels)
 
 
-def control_resistors(latch_enable=LATCH_ENABLE):
-    """Controller outputs reach the macro's interface drivers through 500 ohm. The latch
-    enable has its own resistor from the output named by latch_enable (go in a capture)."""
-    lines = [f"r_{name} {name}_o {name}_i 500" for name in CONTROLS]
-    lines.append(f"r_{LATCH_ENABLE} {latch_enable}_o {LATCH_ENABLE}_i 500")
-    return "\n".join(lines) + "\n"
-
-
-def top_instance():
-    """mr_top, the one instance with devices in every deck that shares a mismatch draw."""
-    pins = ([f"in{k}" for k in range(10)] + ["vref_lo", "vref_hi", "clk", "a_en_i", "wr_i"]
-            + [f"rd{k}_i" for k in range(12)] + ["pre_i", "go_i", f"{LATCH_ENABLE}_i"]
-            + [f"trim_dac{k}_i" for k in range(8)] + ["cmp", "vdda", "0", "vccd", "0"])
-    return "xtop " + " ".join(pins) + " mr_top\n"
+def bias_current(netlist=None):
+    """ngspice expression for the current that mr_bias sinks from mr_ramp (ib_ramp), summed
+    over the devices that carry it. Device names differ between the schematic and an
+    extraction, which may also split the device in fingers or list its source first."""
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise DeckError("SIGNOFF_NETLIST must be set")
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    block = re.search(r"^\.subckt\s+mr_bias\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise DeckError(f"{netlist} has no mr_bias")
+    terms = []
+    for line in block.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or "=" in fields[5]:
+            continue
+        name, drain, _, source, _, model = fields[:6]
+        if "ib_ramp" not in (drain, source):
+            continue
+        if not model.startswith("sky130_fd_pr__nfet"):
+            raise DeckError(f"{netlist}: {name} on ib_ramp is {model}, not an nfet")
+        sign = "+" if drain == "ib_ramp" else "-"
+        terms.append(f"{sign} @m.xtop.xbias.{name.lower()}.m{model.lower()}[id]")
+    if not terms:
+        raise DeckError(f"{netlist}: no device of mr_bias carries ib_ramp")
+    return " ".join(terms).lstrip("+ ")
 
 
 def run_ngspice(deck_path, log_path, timeout_s):

@@ -200,17 +200,17 @@ class DeckTest(unittest.TestCase):
         os.environ["SIGNOFF_NETLIST"] = os.path.join(self.folder.name, "cells.spice")
 
     def test_reference_source(self):
-        plain = top_deck.sources()
-        self.assertIn("r_vref_lo vref_lo_src vref_lo 1000", plain)
-        self.assertNotIn("c_vref_lo", plain)
-        drift = top_deck.sources(reference=capture_bench.DRIFT_SOURCE)
-        self.assertIn("r_vref_hi vref_hi_src vref_hi 10000", drift)
-        self.assertIn("c_vref_hi vref_hi 0 1e-10", drift)
+        plain = top_deck.reference_values()
+        self.assertEqual(plain["reference_ohm"], "1000")
+        self.assertTrue(plain["decoupling_lo"].startswith("*"))
+        drift = top_deck.reference_values(capture_bench.DRIFT_SOURCE)
+        self.assertEqual(drift["reference_ohm"], "10000")
+        self.assertEqual(drift["decoupling_hi"], "c_vref_hi vref_hi 0 1e-10")
 
     def test_bad_reference_fails(self):
         for reference in (top_deck.ReferenceSource(0, 0), top_deck.ReferenceSource(1e3, -1e-12)):
             with self.subTest(reference=reference), self.assertRaises(top_deck.DeckError):
-                top_deck.sources(reference=reference)
+                top_deck.reference_values(reference)
 
     def test_held_levels(self):
         lines = top_deck.held_levels().splitlines()
@@ -221,18 +221,99 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(top_deck.DeckError):
             top_deck.held_levels([0.5] * 11)
 
+    def deck(self, name):
+        with open(os.path.join(top_deck.BENCHES, name)) as handle:
+            return handle.read()
+
     def test_latch_enable_pin_and_driver(self):
-        pins = top_deck.top_instance().split()
-        self.assertEqual(pins[pins.index("go_i") + 1], "len_i")
-        self.assertEqual(len(pins), 2 + 43)
-        self.assertIn("r_len len_o len_i 500", top_deck.control_resistors())
-        self.assertIn("r_len go_o len_i 500", top_deck.control_resistors(latch_enable="go"))
+        for name, driver in (("blocks.sp", "len_o"), ("capture.sp", "go_o")):
+            with self.subTest(deck=name):
+                text = self.deck(name).replace("\n+", " ")
+                pins = next(line for line in text.splitlines() if line.startswith("xtop ")).split()
+                self.assertEqual(pins[pins.index("go_i") + 1], "len_i")
+                self.assertEqual(len(pins), 2 + 43)
+                self.assertIn(f"r_len {driver} len_i 500", text)
 
     def test_pins_match_the_subcircuit(self):
         with open(os.path.join(top_deck.ROOT, "spice", "mr_top.sp")) as handle:
             header = next(line for line in handle if line.startswith(".subckt mr_top"))
-        self.assertEqual(len(header.split()) - 2, len(top_deck.top_instance().split()) - 2)
+        for name in ("blocks.sp", "capture.sp"):
+            text = self.deck(name).replace("\n+", " ")
+            pins = next(line for line in text.splitlines() if line.startswith("xtop ")).split()
+            self.assertEqual(len(header.split()) - 2, len(pins) - 2)
         self.assertEqual(header.split()[header.split().index("go") + 1], "len")
+
+    def test_decks_hold_the_model_levels(self):
+        for name in ("blocks.sp", "capture.sp"):
+            self.assertEqual(top_deck.deck_levels(self.deck(name)), top_deck.CAPTURE_INPUTS)
+
+    def fill_values(self, **changes):
+        values = {"includes": "* none", "options": top_deck.OPTIONS, "clock": "0", "schedule": "* none",
+                  "probes": "v(cmp)", "stop_ns": "100", "name": "blocks", **top_deck.reference_values()}
+        values.update(changes)
+        return values
+
+    def test_fill_sets_every_value(self):
+        path = os.path.join(self.folder.name, "blocks.sp")
+        top_deck.fill("blocks.sp", self.fill_values(stop_ns="123.000"), path)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn("tran 0.5n 123.000n 0 5n", text)
+        self.assertIn("r_vref_hi vref_hi_src vref_hi 1000", text)
+        self.assertNotIn("$", text)
+
+    def test_fill_fails_on_a_missing_or_unused_value(self):
+        path = os.path.join(self.folder.name, "blocks.sp")
+        values = self.fill_values()
+        del values["clock"]
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.fill("blocks.sp", values, path)
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.fill("blocks.sp", self.fill_values(extra="1"), path)
+
+    def test_levels_that_differ_fail(self):
+        text = self.deck("blocks.sp")
+        write(self.folder.name, "moved.sp", text.replace("v_in1 in1_src 0 0.5", "v_in1 in1_src 0 0.55"))
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.fill("moved.sp", self.fill_values(), os.path.join(self.folder.name, "out.sp"),
+                          benches=self.folder.name)
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.deck_levels(text.replace("v_vref_hi vref_hi_src 0 0.8\n", ""))
+        with self.assertRaises(top_deck.DeckError):
+            top_deck.deck_levels(text.replace("v_in1 in1_src 0 0.5", "v_in1 in1_src 0 half"))
+
+
+class BiasCurrentTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def current(self, text):
+        write(self.folder.name, "net.spice", text)
+        return top_deck.bias_current(os.path.join(self.folder.name, "net.spice"))
+
+    def test_schematic_device(self):
+        text = (".subckt mr_bias pd ib_buf ib_comp ib_ramp vdda vssa\n"
+                "XM6 ib_comp vn vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1\n"
+                "XM7 ib_ramp vn vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1\n+ mult=1 m=1\n"
+                "XR1 vssa vr vssa sky130_fd_pr__res_high_po W=1 L=62\n.ends\n")
+        self.assertEqual(self.current(text), "@m.xtop.xbias.xm7.msky130_fd_pr__nfet_01v8[id]")
+
+    def test_extracted_fingers_in_either_order(self):
+        text = (".subckt mr_bias pd ib_buf ib_comp ib_ramp vdda vssa\n"
+                "X3 ib_ramp vn vssa vssa sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 w=2 l=2\n"
+                "X9 vssa vn ib_ramp vssa sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 w=2 l=2\n.ends\n")
+        self.assertEqual(self.current(text), "@m.xtop.xbias.x3.msky130_fd_pr__nfet_01v8[id] "
+                                             "- @m.xtop.xbias.x9.msky130_fd_pr__nfet_01v8[id]")
+
+    def test_missing_block_or_device_fails(self):
+        for text in (".subckt mr_comp a b\n.ends\n",
+                     ".subckt mr_bias pd ib_buf ib_comp ib_ramp vdda vssa\n"
+                     "XM6 ib_comp vn vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=4\n.ends\n",
+                     ".subckt mr_bias pd ib_buf ib_comp ib_ramp vdda vssa\n"
+                     "XM7 ib_ramp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=4\n.ends\n"):
+            with self.subTest(text=text), self.assertRaises(top_deck.DeckError):
+                self.current(text)
 
 
 if __name__ == "__main__":
