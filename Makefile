@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := mr_cell mr_buf mr_comp mr_ramp mr_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 COSIM := build/rtl/mr_ctrl_cosim.vvp
-DRAWN := mr_core
+DRAWN := mr_core mr_bias mr_ramp mr_comp
 LAYOUT := $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
@@ -33,9 +33,12 @@ build/xschem/%.spice: xschem/%.sch
 # Each drawn block's script checks its device table against the block's netlist
 # and exits 1 on a difference.
 build/layout/mr_core.gds: build/xschem/mr_buf.spice build/xschem/mr_cell.spice
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/mr_bias.gds: build/xschem/mr_bias.spice
+build/layout/mr_ramp.gds: build/xschem/mr_ramp.spice
+build/layout/mr_comp.gds: build/xschem/mr_comp.spice
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log
+	LAYOUT_SCRIPT=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null > build/layout/$*.log
 
 # the core for LVS, without the estimated wire loads that the extraction replaces
 build/layout/mr_core.sp: spice/mr_core.sp

@@ -1,16 +1,5 @@
 # mr_core layout from the PDK's device generators; run by make from the project root
 
-# Magic exits 0 after an error in its start-up script, so the script runs
-# itself under catch and exits 1 on any error.
-if {![info exists drawing]} {
-    set drawing 1
-    if {[catch {source [info script]} message]} {
-        puts stderr "mr_core.tcl: $message"
-        exit 1
-    }
-    exit 0
-}
-
 source [file join [file dirname [info script]] common.tcl]
 
 set out_folder build/layout
@@ -84,20 +73,6 @@ set row {}
 proc add {name model w l nf strips gate body} {
     global row
     lappend row [list $name $model $w $l $nf $strips $gate $body]
-}
-
-proc polarity {model} {
-    if {[string match pfet* $model]} {return p}
-    return n
-}
-
-# alternate source and drain along the fingers
-proc fingers {nf d s} {
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend strips [expr {$i % 2 ? $d : $s}]
-    }
-    return $strips
 }
 
 # write driver
@@ -187,15 +162,6 @@ set gap_same 0.45
 set gap_np 1.0
 set gap_wells 2.2
 set gap_free 3.0
-
-# terminals: net -> list of {x y side}; side is sd (down), g (up), landing or tie
-array set terms {}
-proc term {net x y side} {
-    global terms
-    lappend terms($net) [list $x $y $side]
-}
-
-proc pitch_of {l} {return [expr {$l + 0.29}]}
 
 # Place the row left to right with the given extra space before each tile.
 # Fills placed (with centres), edges (free x positions between devices) and
@@ -317,82 +283,18 @@ box 0 0 0 0
 
 # ---------------------------------------------------------------- draw devices
 
-# vertical offsets from the diffusion bottom, n and p generators
-proc gate_via_y {model w} {
-    if {[polarity $model] eq "p"} {return [expr {$w + 0.205 + 0.13}]}
-    return [expr {$w + 0.16 + 0.13}]
-}
-proc ring_bar_y {model} {
-    if {[polarity $model] eq "p"} {return -0.83}
-    return -0.785
-}
-
 set group_bars {}
 foreach entry $placed {
     lassign $entry name model w l nf strips gate body xc
-    set cell [device_cell $model $w $l $nf]
-    set yc [grid [expr {$w / 2.0}]]
-    box ${xc}um ${yc}um ${xc}um ${yc}um
-    getcell $cell child 0 0 parent ${xc}um ${yc}um
-    set pitch [pitch_of $l]
-
-    # diffusion strips, each with a via near its bottom
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [grid [expr {$xc + ($i - $nf / 2.0) * $pitch}]]
-        via1_at $sx 0.16
-        term [lindex $strips $i] $sx 0.16 sd
-    }
-
-    # The generator's bottom gate contact of a short gate is under the metal1
-    # minimum area, so its pad is lengthened downwards.
-    if {$l < 0.3} {
-        if {[polarity $model] eq "p"} {set pb -0.505; set pt -0.205} else {set pb -0.46; set pt -0.16}
-        for {set j 0} {$j < $nf} {incr j} {
-            set gx [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
-            rect metal1 [expr {$gx - 0.145}] $pb [expr {$gx + 0.145}] $pt
-        }
-    }
-
-    # gate: a bar over every top contact, one via
-    set gy [gate_via_y $model $w]
-    set g0 [grid [expr {$xc + (0.5 - $nf / 2.0) * $pitch}]]
-    if {$nf > 1} {
-        set g1 [grid [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $pitch}]]
-        rect metal1 [expr {$g0 - 0.16}] [expr {$gy - 0.13}] [expr {$g1 + 0.16}] [expr {$gy + 0.1}]
-    }
-    via1_bar $g0 $gy
-    term $gate $g0 $gy g
-
-    set half [expr {$nf * $pitch / 2.0 + 0.57}]
-    lappend group_bars [list [expr {$xc - $half + 0.03}] [expr {$xc + $half - 0.03}] [ring_bar_y $model] $body [polarity $model]]
+    lassign [draw_device $model $w $l $nf $strips $gate $xc] x0 x1 y pol
+    lappend group_bars [list $x0 $x1 $y $body $pol]
 }
-
-# guard rings: the ring bars of neighbours of one kind are joined, and each
-# group gets one via at its left end, clear of the strips
-set previous ""
-foreach bar $group_bars {
-    lassign $bar x0 x1 y body pol
-    set joined 0
-    if {$previous ne ""} {
-        lassign $previous px0 px1 py pbody ppol
-        if {$pbody eq $body && $ppol eq $pol && $x0 - $px1 < 0.6} {
-            rect metal1 [expr {$px1 - 0.1}] [expr {$y - 0.115}] [expr {$x0 + 0.1}] [expr {$y + 0.115}]
-            set joined 1
-        }
-    }
-    if {!$joined} {
-        set bx [grid [expr {$x0 + 0.07}]]
-        via1_bar $bx $y
-        term $body $bx $y sd
-    }
-    set previous $bar
-}
+join_rings $group_bars
 
 # ---------------------------------------------------------------- channels
 
 set sd_top -2.4
 set g_bottom [expr {$max_w + 2.4}]
-proc sd_row_y {r} {global sd_top track_pitch; return [expr {$sd_top - $r * $track_pitch}]}
 proc g_row_y {r} {global g_bottom track_pitch; return [expr {$g_bottom + $r * $track_pitch}]}
 
 # shield rows 0 and 2 over the cells, storage tracks on row 1
@@ -503,26 +405,6 @@ proc under_shield {x} {
     return [expr {$x > $shield_lo + 0.5 && $x < $shield_hi - 0.5}]
 }
 
-# left-edge packing of one channel's nets into rows
-proc pack {nets channel first} {
-    set items {}
-    foreach net $nets {
-        lassign [span $net $channel] lo hi
-        lappend items [list $net $lo $hi]
-    }
-    set items [lsort -real -index 1 $items]
-    set ends {}
-    set result {}
-    foreach item $items {
-        lassign $item net lo hi
-        set r 0
-        while {$r < [llength $ends] && [lindex $ends $r] > $lo - 1.2} {incr r}
-        if {$r == [llength $ends]} {lappend ends $hi} else {lset ends $r $hi}
-        lappend result $net [expr {$r + $first}] $lo $hi
-    }
-    return $result
-}
-
 set sd_plain {}
 foreach net $sd_nets {
     if {![string match xc*_s $net] && $net ne "bus"} {lappend sd_plain $net}
@@ -554,12 +436,6 @@ set g_rows 0
 foreach net [array names g_row] {if {$g_row($net) >= $g_rows} {set g_rows [expr {$g_row($net) + 1}]}}
 
 # tracks
-# a track is at least 0.8 um long, for the metal3 minimum area
-proc track {y lo hi} {
-    global track_width
-    if {$hi - $lo < 0.4} {set lo [expr {($lo + $hi) / 2.0 - 0.2}]; set hi [expr {$lo + 0.4}]}
-    hline metal3 $y [expr {$lo - 0.2}] [expr {$hi + 0.2}] $track_width
-}
 foreach net [array names sd_row] {
     lassign $sd_span($net) lo hi
     track [sd_row_y $sd_row($net)] $lo $hi

@@ -56,24 +56,24 @@ C {lab_pin.sym} 320 380 0 1 {name=l26 lab=gb}
 C {lab_pin.sym} 360 350 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 360 380 0 0 {name=l28 lab=tail}
 T {W/L 120/0.5: matched to M6, well on the common source} 380 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 680 380 0 0 {name=R1 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 380 0 0 {name=R1 W=1.41 L=23.02 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 350 0 0 {name=l29 lab=da}
 C {lab_pin.sym} 680 410 0 0 {name=l30 lab=vssa}
 C {lab_pin.sym} 660 380 0 1 {name=l31 lab=vssa}
-T {W/L 1/16: about 5 kOhm, keeps the pair saturated at 0.15 V in at ff_hot} 720 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R2 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+T {W/L 1.41/23.02: about 5.45 kOhm, keeps the pair saturated at 0.15 V in at ff_hot. The kit draws no W=1, so W/L 1/16 became 1.41/23.02 with the same resistance} 720 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R2 W=1.41 L=23.02 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 350 0 0 {name=l32 lab=db}
 C {lab_pin.sym} 1020 410 0 0 {name=l33 lab=vssa}
 C {lab_pin.sym} 1000 380 0 1 {name=l34 lab=vssa}
-T {W/L 1/16: matched to R1} 1060 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 380 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+T {W/L 1.41/23.02: matched to R1} 1060 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 380 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=19.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1360 350 0 0 {name=l35 lab=da}
 C {lab_pin.sym} 1360 410 0 0 {name=l36 lab=vssa}
-T {W/L 34/34: about 2.4 pF, pole near 13 MHz, sets the noise bandwidth of the followers} 1400 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 380 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+T {2 x W/L 30/19.18: about 2.3 pF, pole near 13 MHz, sets the noise bandwidth of the followers. The kit draws a MIM of 30 um at most, so 34/34 became two units with the same capacitance} 1400 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 380 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=19.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1700 350 0 0 {name=l37 lab=db}
 C {lab_pin.sym} 1700 410 0 0 {name=l38 lab=vssa}
-T {W/L 34/34: matched to C1} 1740 420 0 0 0.2 0.2 {}
+T {2 x W/L 30/19.18: matched to C1} 1740 420 0 0 0.2 0.2 {}
 T {regenerative latch} 0 680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 790 0 0 {name=l39 lab=lt}
