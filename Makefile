@@ -11,7 +11,7 @@ LAYOUT := $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/mr_core.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all build netlists rtl layout capture transistor-cal drift-sweep test logic-test script-test signoff-run crossings clean
+.PHONY: all build netlists rtl layout layout-plots capture transistor-cal drift-sweep test logic-test script-test signoff-run crossings clean
 
 all: build capture
 
@@ -44,6 +44,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl
 build/layout/mr_core.sp: spice/mr_core.sp
 	@mkdir -p $(@D)
 	grep -v '^cw_' $< > $@
+
+# a PNG of each drawn block for doc/, with KLayout's Python module; outside CI
+layout-plots: layout
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 1000 || exit 1; done
 
 $(COSIM): rtl/mr_ctrl_cosim.sv rtl/mr_ctrl.sv
 	@mkdir -p $(@D)

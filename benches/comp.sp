@@ -101,11 +101,29 @@ rclk6 clk6_src clk6 1k
 x6 inp6 inn6 clk6 out6 ib9 pd vdd 0 mr_comp
 cout6 out6 0 5f
 
+* A copy on a ramp that rests at its compared level and is kicked 21 mV down
+* in 4 ns at the release, as mr_ramp's output is. Its latch clock is gated as
+* in mr_top, where the release and the gate come about 5 ns after a rising clock
+* edge, so the clock rises at the release and falls 5 ns later. The decision
+* held before the release is high, and the first one after it must read low.
+xbias_kick pd ib10 ib11 ib12 vdd 0 mr_bias
+vramp7 ramp7_src 0 pwl(0 0.6 0.3u 0.6 0.4u 0.2 5.005u 0.2 5.009u 0.179 7.5u 0.4206)
+rramp7 ramp7_src inp7 100
+xcramp7 inp7 0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
+vinn7 inn7_src 0 0.2
+rinn7 inn7_src inn7 1k
+xcinn7 inn7 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+vclk7a clk7_mid 0 pwl(0 0 0.1001u 0 0.1002u {vdd} 0.11u {vdd} 0.1101u 0 0.1201u 0 0.1202u {vdd} 0.13u {vdd} 0.1301u 0 5.005u 0 5.0051u {vdd} 5.0099u {vdd} 5.01u 0)
+vclk7b clk7_src clk7_mid pulse(0 {vdd} 5.02u 100p 100p 9.9n 20n)
+rclk7 clk7_src clk7 1k
+x7 inp7 inn7 clk7 out7 ib10 pd vdd 0 mr_comp
+cout7 out7 0 5f
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn1) v(inn2) v(inn3) v(out1) v(out2) v(out3) i(vsup1)
 save v(x1.da) v(x1.db) v(x3.da) v(x3.db) v(x4.da) v(x4.db) v(x5.da) v(x5.db)
-save v(ramp_lo) v(ramp_hi) v(inn_lo) v(inn_hi) v(inp6) v(out6)
+save v(ramp_lo) v(ramp_hi) v(inn_lo) v(inn_hi) v(inp6) v(out6) v(out7)
 tran 1n 7.5u
 
 * The decision is taken at the last falling clock edge before out rises. The
@@ -169,6 +187,13 @@ let gated_offset_mv = ((vedge6 + vbefore6) / 2 - 0.3) * 1e3
 echo "gated_held_v = $&gated_held_v"
 echo "gated_first_v = $&gated_first_v"
 echo "gated_offset_mv = $&gated_offset_mv"
+
+* kicked release: the output after the first evaluation, just before the next
+* rising clock edge at 5.02 us. It is printed as a magnitude, since a low
+* output read a few mV below ground at ss_cold.
+meas tran kick_first find v(out7) at=5.0195u
+let kick_first_v = abs(kick_first)
+echo "kick_first_v = $&kick_first_v"
 
 * Load on the ramp: least-squares slopes of both ramps from 300 ns after the
 * release to 300 ns before the lower one crosses its level, as the block runs

@@ -281,6 +281,88 @@ Shields too close to a wide plate
    Magic) [signoff run of signoff/mr_core.toml, drc]. The lanes moved 0.45 um
    right and every shield ends 0.6 um below its stub.
 
+Drawn bias, ramp and comparator (mr_bias, mr_ramp, mr_comp)
+-------------------------------------------------------------
+
+Resistor widths the kit does not draw
+   The kit's generator draws res_high_po in widths of 0.35, 0.69, 1.41, 2.85
+   and 5.73 um only, and Magic extracts them as res_high_po_0p69 and so on.
+   mr_bias's R1 (W=1 L=62) became res_high_po_0p69, and the comparator's R1
+   and R2 (W=1 L=16) became 1.41/23.02, 5454.4 against 5453.8 ohm [scratch
+   decks, tt]. A first length of 40 um for the bias, matched with the kit's
+   plain ngspice models, read 19.39 kOhm in the combined models that signoff
+   uses and raised the output current 9.4 % (10.02 to 10.96 uA) [startup, tt].
+
+Bias units against one wide device
+   mr_bias was drawn with its pair, mirror and sinks as W=2 L=2 units in
+   common centroid, while the schematic still held M2 as one 8/2 device and
+   M3 to M7 as 4/2 devices. LVS merges parallel devices, so it passed, but
+   the kit's continuous models give a 2 um device less current a micron: an
+   nfet_01v8 at L=2, 1 V and 0.8 V on the gate gave 32.2 uA as W=8, 31.0 uA
+   as W=8 nf=4 and 27.7 uA as four W=2 devices [scratch deck, tt]. Each
+   output gave 7.93 uA on the extraction against 10.02 uA on the schematic
+   (5.31 against 7.64 at ss_cold, 11.44 against 13.17 at ff_hot). The
+   schematic now holds every drawn unit as its own instance, and R1 went to
+   36.5 um for 10.0 uA at tt. Schematic and extraction agree within 0.3 %
+   at every corner (10.007 and 9.983 uA at tt). The spread over corners is
+   wider than before (6.6 to 14.7 uA against 7.6 to 13.2), which costs the
+   local copy of vref_lo 3.4 degrees at ss_cold (67.35 to 63.92 degrees,
+   stability, schematic).
+
+Generated cells with one name
+   Magic named nfet_01v8 w 4.0 l 0.5 nf 1 and w 8.0 l 0.5 nf 2 the same
+   generated cell, and pfet_01v8 w 4.0 l 0.3 nf 1 and w 8.0 l 0.3 nf 2 too,
+   so the second replaced the first. LVS of mr_ramp found 46 nfets against
+   44, and LVS of mr_comp found vdda shorted into the latch [signoff extract
+   of each]. Widths are now passed as %g, and device_cell in
+   layout/common.tcl stops on a name that comes back for another device.
+
+Resistor segments against one body
+   Long resistors in mr_ramp (R, RD, RSK) are drawn as series segments. With
+   segments shortened to account for the model's head resistance, LVS failed
+   by 1.5 to 1.7 % in length [signoff run of signoff/mr_ramp.toml, lvs]. The
+   schematic now holds the segments themselves (XR1 to XR8 and XRD1 to XRD9
+   at 58.01 um, XRSK1 to XRSK4 at 51.15 um), which equals the single body
+   within 0.01 % at 27 C, 0.17 % at -40 C and 0.02 % at 85 C, since the heads
+   have a temperature coefficient of their own [scratch decks].
+
+MIM units
+   The kit's MIM generator draws plates up to 30 um, so Cr (42.1 um) and the
+   comparator's C1 and C2 (34 um) were split. Units of 7.41 um left Cr 0.48 %
+   low after the model's edge correction, and 7.43 um gives Cr +0.05 % and
+   CK +0.28 %. The 35 units first stood closer than capm.11 allows to
+   unrelated metal3 (600 errors), and now stand on a 10.5 um pitch with
+   holes in the vssa plane around CK [signoff run of signoff/mr_ramp.toml,
+   drc].
+
+Metal under the MIM top plates
+   Magic extracts metal4-to-metal3 capacitance under each MIM's own top
+   plate, about 0.09 fF/um^2, which puts about 167 fF (4.7 % of Cr) on the
+   ramp [build/extracted/mr_ramp.spice]. With the rest of the wiring, the
+   ramp is 6.6 % slower on the extraction (slope_share 0.973 against 1.042,
+   ramp bench at tt), which the trim takes up (trim 111 against 89 at tt).
+
+Copy loop opened by name
+   The stability bench opened the local copy's loop by altering the
+   resistance of the metal1 strap RCF, which the extraction renames. RCF is
+   now drawn as the kit's res_generic_m1, the macro's only use of that
+   model, and the bench opens it with altermod of the model's sheet
+   resistance. Every figure of the bench at tt was the same to the last
+   digit on the schematic before and after.
+
+Gate contacts of short comparator devices
+   M8 (4/0.15, two fingers) had one finger's gate floating, because the
+   generator staggers its gate contacts at that length and the gate bar
+   reached one finger only. M8 is now two mirrored one-finger halves. The
+   0.3 um gates of M9 to M14 failed the metal1 minimum area on their bottom
+   gate pads, which are now lengthened below L = 0.5 um in mr_comp.
+   [signoff extract and signoff run of signoff/mr_comp.toml]
+
+comp_load short at ss_cold
+   The comparator's load bench ended its run at 4.6 us, before the slower
+   ramp crossed 0.45 V at 4.80 us at ss_cold, so it printed nothing there.
+   The transient is now 6 us.
+
 Controller in co-simulation
 ---------------------------
 

@@ -248,18 +248,70 @@ box 0 0 0 0
 # The generator's bottom gate contact is under the metal1 minimum area below
 # L = 0.5 here, since the latch's 0.3 um gates failed it too.
 array set centre {}
-set group_bars {}
+array set bars {}
 foreach entry $placed {
     lassign $entry name model w l nf strips gate body xc segment
     set centre($name) $xc
+    set reach [expr {$nf * [pitch_of $l] / 2.0 + 0.57}]
+    set outline($name) [list [expr {$xc - $reach}] [expr {$xc + $reach}]]
     lassign [draw_device $model $w $l $nf $strips $gate $xc 0.5] x0 x1 y pol
-    lappend group_bars [list $x0 $x1 $y $body $pol]
+    lappend bars($segment) [list $x0 $x1 $y $body $pol]
     if {[info exists g_segment($gate)] && $g_segment($gate) ne $segment} {
         error "gate net $gate is in two segments"
     }
     set g_segment($gate) $segment
 }
-join_rings $group_bars
+join_rings $bars(front)
+
+# ---------------------------------------------------------------- latch devices
+#
+# The latch is routed by hand, each track of one side the mirror image of its
+# mate's about the line between M8a and M8b.
+
+set mid [expr {($centre(M8a) + $centre(M8b)) / 2.0}]
+proc mirror {x} {global mid; return [expr {2.0 * $mid - $x}]}
+
+# The generator puts the gate contact on the first finger, so M10's moves to
+# its last finger, and M9 gets the same metal1 on its second finger.
+set finger [expr {[pitch_of 0.3] / 2.0}]
+set gate_y [gate_via_y pfet_01v8 8]
+set first [expr {$centre(M10) - $finger}]
+unpaint via1 [expr {$first - 0.13}] [expr {$gate_y - 0.13}] [expr {$first + 0.13}] [expr {$gate_y + 0.13}]
+unpaint metal2 [expr {$first - 0.13}] [expr {$gate_y - 0.13}] [expr {$first + 0.13}] [expr {$gate_y + 0.13}]
+rect metal1 [expr {$first - 0.16}] [expr {$gate_y - 0.13}] [expr {$first + 0.16}] [expr {$gate_y + 0.13}]
+via1_bar [mirror [expr {$centre(M9) - $finger}]] $gate_y
+set last [expr {$centre(M9) + $finger}]
+rect metal1 [expr {$last - 0.16}] [expr {$gate_y - 0.13}] [expr {$last + 0.16}] [expr {$gate_y + 0.13}]
+set gate_term(da) [list [expr {$centre(M9) - $finger}] $gate_y g]
+set gate_term(db) [list [mirror [expr {$centre(M9) - $finger}]] $gate_y g]
+
+# guard rings of one kind joined, each group tied at its outer end, or at
+# both ends where it spans the centre line
+set groups {}
+foreach bar $bars(latch) {
+    lassign $bar x0 x1 y body pol
+    if {[llength $groups] > 0} {
+        set group [lindex $groups end]
+        lassign [lindex $group end] px0 px1 py pbody ppol
+        if {$pbody eq $body && $ppol eq $pol && $x0 - $px1 < 0.6} {
+            rect metal1 [expr {$px1 - 0.1}] [expr {$y - 0.115}] [expr {$x0 + 0.1}] [expr {$y + 0.115}]
+            lset groups end [linsert $group end $bar]
+            continue
+        }
+    }
+    lappend groups [list $bar]
+}
+foreach group $groups {
+    lassign [lindex $group 0] x0 - y body
+    set x1 [lindex $group end 1]
+    set ties {}
+    if {$x0 < $mid} {lappend ties [grid [expr {$x0 + 0.07}]]}
+    if {$x1 > $mid} {lappend ties [grid [expr {$x1 - 0.07}]]}
+    foreach x $ties {
+        via1_bar $x $y
+        term $body $x $y sd
+    }
+}
 
 # ---------------------------------------------------------------- loads
 #
@@ -295,6 +347,20 @@ foreach {name net} $load_net {
     } else {
         term $net $x 0 landing
     }
+}
+
+# latch nets leave the channels, and da and db rise beside the latch
+set latch_nets {clk lt xa xb la lb na nb q qb qd out}
+array set latch_terms {}
+foreach net $latch_nets {
+    set latch_terms($net) $terms($net)
+    unset terms($net)
+}
+set da_x [expr {[lindex $outline(D6r) 1] - 0.12}]
+set db_x [expr {$da_x + 0.45}]
+array set sd_extra [list da $da_x db $db_x]
+foreach net {da db} {
+    set terms($net) [lmap t $terms($net) {if {[lindex $t 2] eq "g"} continue; set t}]
 }
 
 # ---------------------------------------------------------------- channels
@@ -339,13 +405,14 @@ foreach net [lsort $g_nets] {
 }
 
 proc span {net channel} {
-    global terms bridge
+    global terms bridge sd_extra
     set xs {}
     foreach t $terms($net) {
         lassign $t x y side
         if {($channel eq "g") == ($side eq "g")} {lappend xs $x}
     }
     if {[info exists bridge($net)]} {lappend xs $bridge($net)}
+    if {$channel eq "sd" && [info exists sd_extra($net)]} {lappend xs $sd_extra($net)}
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
@@ -426,6 +493,12 @@ foreach segment [lsort -unique [lmap net $g_nets {set g_segment($net)}]] {
     }
 }
 
+set latch_lo [lindex $outline(M30) 0]
+foreach net {vdda vssa} {
+    lassign $sd_span($net) lo hi
+    set sd_span($net) [list $lo [expr {max($hi, [mirror $latch_lo])}]]
+}
+
 foreach net [array names sd_row] {
     lassign $sd_span($net) lo hi
     track [sd_row_y $sd_row($net)] $lo $hi
@@ -456,6 +529,109 @@ foreach net [array names bridge] {
     vstrap metal2 $x [expr {$y0 - 0.185}] [expr {$y1 + 0.185}] $strap_width
     via2_at $x $y0
     via2_at $x $y1
+}
+
+# ---------------------------------------------------------------- latch routing
+#
+# Source and drain tracks below the row, gate tracks just over the small
+# devices.  la and lb rise between M11 and M9 (M10 and M12), q and qb between
+# M29 and M20 (M24 and M27).
+
+proc strap {x y ty} {
+    global strap_width
+    vstrap metal2 $x [expr {min($y, $ty) - 0.185}] [expr {max($y, $ty) + 0.185}] $strap_width
+    via2_at $x $ty
+}
+proc gap_between {left right} {
+    global outline
+    return [grid [expr {([lindex $outline($left) 1] + [lindex $outline($right) 0]) / 2.0}]]
+}
+proc latch_xs {net side} {
+    global latch_terms
+    set xs {}
+    foreach t $latch_terms($net) {
+        if {([lindex $t 2] eq "g") == ($side eq "g")} {lappend xs [lindex $t 0]}
+    }
+    return $xs
+}
+
+set rise(la) [gap_between M11 M9]
+set rise(lb) [gap_between M10 M12]
+set rise(q) [gap_between M29 M20]
+set rise(qb) [gap_between M24 M27]
+
+# source and drain tracks
+set latch_sd {lt 1 la 1 lb 1 xa 2 xb 2 q 4 qb 4 na 5 nb 5 qd 6 out 6}
+foreach {net r} $latch_sd {
+    set xs [latch_xs $net sd]
+    if {[info exists rise($net)]} {lappend xs $rise($net)}
+    set y [sd_row_y $r]
+    set latch_y($net) $y
+    set latch_from($net) [tcl::mathfunc::min {*}$xs]
+    track $y $latch_from($net) [tcl::mathfunc::max {*}$xs]
+    foreach x [latch_xs $net sd] {
+        vstrap metal2 $x [expr {0.16 + 0.16}] [expr {$y - 0.185}] $strap_width
+        via2_at $x $y
+    }
+}
+
+# Gate tracks: clk, la and lb, a free row, then q and qb, which are kept a
+# row apart since they swing in opposite directions.  Each pair changes rows
+# at the centre line, a (la, qb) by a metal2 jog and b (lb, q) by a metal4
+# hop.  Both nets of a pair have the same length on its first row.
+set clk_y 3.0
+set rows {la 3.8 4.6 qb 7.8 6.2}
+set xs [latch_xs clk g]
+track $clk_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+foreach t $latch_terms(clk) {strap [lindex $t 0] [lindex $t 1] $clk_y}
+
+set jog [expr {$mid + 0.35}]
+set hop_from [expr {$mid - 0.35}]
+set hop_to [expr {$mid + 1.05}]
+foreach {a equal_y other_y} $rows {
+    set b [dict get {la lb qb q} $a]
+    foreach net [list $a $b] {
+        set xs [latch_xs $net g]
+        lappend xs $rise($net)
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        if {$net eq $a} {
+            set on_left $other_y; set on_right $equal_y
+            track $on_left $lo $jog
+            track $on_right $jog $hi
+            strap $jog $on_left $on_right
+            via2_at $jog $on_left
+        } else {
+            set on_left $equal_y; set on_right $other_y
+            track $on_left $lo $hop_from
+            track $on_right $hop_to $hi
+            via3_at $hop_from $on_left
+            via3_at $hop_to $on_right
+            vstrap metal4 $hop_from [expr {min($on_left, $on_right) - 0.2}] [expr {max($on_left, $on_right) + 0.2}] 0.4
+            hline metal4 $on_right [expr {$hop_from - 0.2}] [expr {$hop_to + 0.2}] 0.4
+        }
+        foreach t $latch_terms($net) {
+            lassign $t x y side
+            if {$side ne "g"} continue
+            strap $x $y [expr {$x < $mid ? $on_left : $on_right}]
+        }
+        set x $rise($net)
+        set gate_row [expr {$x < $mid ? $on_left : $on_right}]
+        vstrap metal2 $x [expr {$latch_y($net) - 0.185}] [expr {$gate_row + 0.185}] $strap_width
+        via2_at $x $latch_y($net)
+        via2_at $x $gate_row
+    }
+}
+
+# da and db rise beside the latch and come down on M9 and M10
+foreach {net x y} [list da $da_x 16.0 db $db_x 16.8] {
+    set sd_y [sd_row_y $sd_row($net)]
+    vstrap metal2 $x [expr {$sd_y - 0.185}] [expr {$y + 0.185}] $strap_width
+    via2_at $x $sd_y
+    via2_at $x $y
+    lassign $gate_term($net) gx gy
+    track $y $x $gx
+    strap $gx $gy $y
 }
 
 # ---------------------------------------------------------------- draw loads
@@ -512,7 +688,9 @@ hline metal3 $bar_y [expr {[dict get $load_x C1a] - 2.0}] [expr {[dict get $load
 
 # ---------------------------------------------------------------- ports
 
-foreach net {inp inn clk out ib pd vdda vssa} {
+tag clk metal3 [tcl::mathfunc::min {*}[latch_xs clk g]] $clk_y
+tag out metal3 $latch_from(out) $latch_y(out)
+foreach net {inp inn ib pd vdda vssa} {
     if {[info exists sd_row($net)]} {
         tag $net metal3 [lindex $sd_span($net) 0] [sd_row_y $sd_row($net)]
     } elseif {[info exists g_row($net)]} {

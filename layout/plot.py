@@ -1,4 +1,4 @@
-"""Render build/layout/mr_core.gds to a small PNG with KLayout's Python module."""
+"""Render a drawn block's GDS to a small PNG with KLayout's Python module."""
 
 import argparse
 import sys

@@ -12,7 +12,7 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 ```
  in[9:0], vref_lo, vref_hi
       |
- +----v------------------ mr_core -----------------------+
+ +----v------------------ mr_core (drawn) ---------------+
  | 12 x mr_cell: 2/0.15 write switch + 1/0.15 dummy,     |
  |   2 x 0.5 pF MIM, 0.17 pF on the input,               |
  |   transmission-gate read --> bus                      |
@@ -20,10 +20,15 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
  |                     mr_buf (unity, folded cascode)    |
  +---------------------------|---------------------------+
                              v vbuf (2 pF MIM)
- mr_ramp: V-to-I loop over res_high_po, 8-bit trim DAC --> Cr,
-          reset to a local copy of vref_lo, then to the pin
-          ramp --> mr_comp (followers, preamp, latch) --> cmp
- mr_bias: beta multiplier with start-up and power-down
+ +-- mr_ramp (drawn) -----------------+   +-- mr_comp (drawn) ------+
+ | V-to-I loop over res_high_po,      |   | followers, preamp,      |
+ | 8-bit trim DAC --> Cr (35 MIM      |-->| latch, SR latch --> cmp |
+ | units), reset to a local copy of   |   +-------------------------+
+ | vref_lo, then to the pin           |
+ +------------------------------------+
+ +-- mr_bias (drawn) -----------------+
+ | beta multiplier, three 10 uA sinks |
+ +------------------------------------+
  mr_ctrl: wake, sample, precharge, read, count, calibrate
  mr_model: real-number model of the analog path around mr_ctrl
 ```
@@ -196,22 +201,22 @@ off, a capture or calibration in progress is dropped and no new one starts.
 |---|---|
 | xschem/ | leaf cells: mr_cell, mr_buf, mr_comp, mr_ramp, mr_bias |
 | spice/ | mr_core (array, bus, buffer, drivers) and mr_top (the analog macro) |
-| layout/ | Magic Tcl script that draws mr_core, and its plot script |
+| layout/ | Magic Tcl scripts that draw mr_core, mr_bias, mr_ramp and mr_comp, their shared procedures, and the plot script |
 | rtl/ | controller mr_ctrl and its ngspice co-simulation wrapper |
 | model/ | real-number model of the analog path, and its Icarus bench around mr_ctrl |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench; capture.sp and blocks.sp take a few values from scripts/ |
 | scripts/ | block runs and decks of the capture and cal benches, post-processing and fits |
 | flow/ | mr_ctrl through the stock OpenROAD flow at 50 MHz (slow and fast corners) |
 | tests/ | controller bench around the model and reset test, script tests, planted faults and test inputs |
-| signoff/ | sign-off configurations (modramp, mr_core), locked limits and the open items |
+| signoff/ | sign-off configurations (modramp, and mr_core, mr_bias, mr_ramp, mr_comp for the drawn blocks), locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside CI |
 | transistor_cal/ | configuration of the controller's own calibration on transistors, outside CI |
-| doc/ | datasheet and its plots, design review, design failures, crossings and the layout plot |
+| doc/ | datasheet and its plots, design review, design failures, crossings and the layout plots |
 
 ## Build and test
 
 `make` netlists the cells, compiles the controller for co-simulation, draws
-mr_core into build/layout/ and runs the ten-rail capture at typical, which
+every drawn block into build/layout/ and runs the ten-rail capture at typical, which
 prints the codes. `make test` builds everything from source, runs the controller
 bench and the script tests, then `signoff run` on each configuration in
 signoff/, and prints `signoff/pending`. `.ci/run` installs what the build needs
@@ -220,7 +225,8 @@ crossings of the supply, temperature and passive ranges (doc/crossings.rst),
 and `make transistor-cal` runs the controller's own calibration on the
 transistors followed by a ten-rail capture (doc/transistor_cal.rst). CI runs
 neither. doc/plots.py draws the datasheet's plots from the run folders of a
-signoff run, with Debian's python3-matplotlib, outside CI.
+signoff run, with Debian's python3-matplotlib, and `make layout-plots` draws
+doc/*_layout.png with KLayout's Python module, both outside CI.
 
 The project needs `signoff`, the sign-off tool of this design flow, together
 with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the
