@@ -1,5 +1,7 @@
 modramp comparator offset, delay, current, held clock and load on the ramp at three buffer levels
 
+.options klu
+
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
