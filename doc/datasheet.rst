@@ -249,16 +249,445 @@ bench that gives its figure and the circuit that bench simulates:
 - model: the real-number model (model/mr_model.sv) around the RTL of mr_ctrl,
   with its parameters from block runs of mr_top at the same corner,
 - schematic: the blocks as transistors from their xschem netlists,
-- extracted: the drawn mr_core from its C extraction, with the other blocks as
-  schematics.
+- extracted: a drawn block from its C extraction.
 
-A dash marks a corner at which the row is not run.
+Every analog block is drawn now, so every bench simulates the extraction of
+each drawn block that it holds. The table gives, for each row, its bench and
+the blocks that are extracted there. mr_buf appears as a schematic only in
+the benches that hold it on its own. The figures are those of the CI run of
+commit ba69546 on a clean clone, copied from the values.csv of each
+configuration's signoff run, with the five mismatch seeds listed in the tt
+column where a row has them. A dash marks a corner at which the row is not
+run. The status follows signoff/pending.
+
+.. list-table:: Sign-off figures (CI of ba69546, every drawn block extracted)
+   :header-rows: 1
+   :widths: 24 12 26 10 10 10 8
+
+   * - Row
+     - Limit
+     - Bench, extracted blocks
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - wake_err_mid
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - 1
+     - 0
+     - met
+   * - wake_err_ref_lo
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - 0
+     - 0
+     - met
+   * - wake_first_code
+     - <= 8 us
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 6.87
+     - 6.91
+     - 6.89
+     - met
+   * - wake_sampled
+     - >= 10 cells
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 10
+     - 10
+     - 10
+     - met
+   * - wake_trim_held
+     - >= 1
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - 1
+     - 1
+     - met
+   * - wake_bias_up
+     - <= 1 us
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0.104
+     - 0.128
+     - 0.0903
+     - met
+   * - convert_tt
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - \-
+     - \-
+     - met
+   * - convert_mismatch
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1, 1, 0, 0, 0
+     - \-
+     - \-
+     - met
+   * - full_scale
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - \-
+     - \-
+     - met
+   * - pedestal
+     - reported mV
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - -0.0305
+     - 0.0207
+     - -0.121
+     - reported
+   * - array_pattern
+     - >= 12 cells
+     - linearity, mr_core, mr_comp, mr_bias
+     - 12
+     - 12
+     - 12
+     - met
+   * - cell_linearity
+     - <= 0.195 %FS
+     - linearity, mr_core, mr_comp, mr_bias
+     - 0.0149
+     - 0.0215
+     - 0.076
+     - met
+   * - hold_droop
+     - <= 1 LSB
+     - hold, mr_core, mr_comp, mr_bias
+     - \-
+     - \-
+     - 0.293
+     - met
+   * - buffer_phase_margin
+     - >= 60 deg
+     - stability, mr_ramp, mr_comp, mr_bias; mr_buf schematic
+     - 71.8
+     - 71.8
+     - 73.6
+     - met
+   * - ramp_loop_phase_margin
+     - >= 60 deg
+     - stability, mr_ramp, mr_comp, mr_bias; mr_buf schematic
+     - 94.8
+     - 93.6
+     - 93.5
+     - met
+   * - bias_startup
+     - <= 2 us
+     - startup, mr_bias
+     - 0.887
+     - 1.06
+     - 0.81
+     - met
+   * - active_current
+     - <= 600 uA
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 311
+     - \-
+     - \-
+     - met
+   * - cal_time
+     - <= 80 us
+     - cal, model; block runs on every drawn block
+     - 68
+     - 68.8
+     - 65.5
+     - met
+   * - cal_inl
+     - <= 1 LSB
+     - cal, model; block runs on every drawn block
+     - 0.189
+     - 0
+     - 0.238
+     - met
+   * - model_agreement
+     - <= 1 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - \-
+     - \-
+     - met
+   * - logic_bench
+     - <= 0
+     - logic, RTL and model
+     - 0
+     - \-
+     - \-
+     - met
+   * - logic_reset
+     - <= 0
+     - logic, RTL and model
+     - 0
+     - \-
+     - \-
+     - met
+   * - flow_slack_slow
+     - >= 0 ns
+     - flow, routed mr_ctrl
+     - 0.817
+     - \-
+     - \-
+     - met
+   * - flow_slack_fast
+     - >= 0 ns
+     - flow, routed mr_ctrl
+     - 0.233
+     - \-
+     - \-
+     - met
+   * - flow_violations
+     - <= 0
+     - flow, routed mr_ctrl
+     - 0
+     - \-
+     - \-
+     - met
+   * - powerdown_current
+     - <= 1 uA
+     - powerdown, mr_core, mr_ramp, mr_comp, mr_bias
+     - \-
+     - \-
+     - 0.23
+     - met
+   * - input_noise
+     - <= 0.25 LSB
+     - noise, mr_core, mr_comp, mr_bias
+     - 0.136
+     - 0.112
+     - 0.159
+     - met
+   * - buffer_bend
+     - <= 0.15 mV
+     - buffer, mr_comp, mr_bias; mr_buf schematic
+     - 0.132
+     - 0.0777
+     - 0.318
+     - pending
+   * - ramp_supply_vdda
+     - <= 0.117 %
+     - ramp, mr_ramp, mr_bias
+     - 0.0352
+     - 0.0276
+     - 0.022
+     - met
+   * - ramp_supply_vccd
+     - <= 0.117 %
+     - ramp, mr_ramp, mr_bias
+     - 0.00186
+     - 0.0042
+     - 0.000686
+     - met
+   * - full_scale_supply_vdda
+     - <= 0.3 count
+     - ramp, mr_ramp, mr_bias
+     - 0.138
+     - 0.106
+     - 0.114
+     - met
+   * - full_scale_supply_vccd
+     - <= 0.3 count
+     - ramp, mr_ramp, mr_bias
+     - 0.0142
+     - 0.0231
+     - 0.0088
+     - met
+   * - comp_supply_vdda
+     - <= 0.05 LSB
+     - comp, mr_comp, mr_bias
+     - 0.0109
+     - 0.0221
+     - 0.0368
+     - met
+   * - ramp_temperature
+     - <= 0.3 count
+     - ramp, mr_ramp, mr_bias
+     - 5.92
+     - 8.1
+     - 10.9
+     - pending
+   * - comp_ramp_load
+     - <= 0.25 %/V
+     - comp, mr_comp, mr_bias
+     - 0.00517
+     - 0.00372
+     - 0.00358
+     - met
+   * - comp_kick_first
+     - <= 0.2 V
+     - comp, mr_comp, mr_bias
+     - 0.00035
+     - 0.00748
+     - 0.000331
+     - met
+   * - ramp_reset_charge
+     - >= -30 <= 30 fC
+     - ramp, mr_ramp, mr_bias
+     - -11.2
+     - 2.69
+     - -2.06
+     - met
+   * - copy_phase_margin
+     - >= 60 deg
+     - stability, mr_ramp, mr_comp, mr_bias; mr_buf schematic
+     - 65
+     - 61.5
+     - 67.2
+     - met
+   * - trim_monotonic
+     - <= 0 codes
+     - cal, model; block runs on every drawn block
+     - 0
+     - 0
+     - 0
+     - met
+   * - model_raw_counts
+     - <= 1 count
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - 0
+     - 0
+     - met
+   * - same_draw
+     - <= 100 uV
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1.2
+     - 2.57
+     - 4.25
+     - met
+   * - rails_err
+     - <= 1.5 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - \-
+     - \-
+     - met
+   * - step_err_mid
+     - <= 1.5 LSB
+     - capture_step, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - \-
+     - \-
+     - met
+   * - step_err_ref_lo
+     - <= 1.5 LSB
+     - capture_step, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0
+     - \-
+     - \-
+     - met
+   * - step_err_full
+     - <= 1.5 LSB
+     - capture_step, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - \-
+     - \-
+     - met
+   * - drift_err_mid
+     - <= 1.5 LSB
+     - capture_drift, mr_core, mr_ramp, mr_comp, mr_bias
+     - 3
+     - 5
+     - 5
+     - pending
+   * - drift_err_full
+     - <= 1.5 LSB
+     - capture_drift, mr_core, mr_ramp, mr_comp, mr_bias
+     - 6
+     - 9
+     - 9
+     - pending
+   * - drift_err_ref_lo
+     - <= 1.5 LSB
+     - capture_drift, mr_core, mr_ramp, mr_comp, mr_bias
+     - 1
+     - 1
+     - 0
+     - met
+   * - pin_err
+     - <= 0.1 LSB
+     - capture, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0.00935
+     - 0.00612
+     - 0.0104
+     - pending
+   * - pin_err_step
+     - <= 0.1 LSB
+     - capture_step, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0.00857
+     - \-
+     - \-
+     - met
+   * - pin_err_drift
+     - <= 0.1 LSB
+     - capture_drift, mr_core, mr_ramp, mr_comp, mr_bias
+     - 0.238
+     - 0.282
+     - 0.187
+     - pending
+   * - cell_linearity (mr_core)
+     - <= 0.195 %FS
+     - linearity, mr_core, mr_comp, mr_bias
+     - 0.0179
+     - 0.0211
+     - 0.0805
+     - met
+   * - storage_match (mr_core)
+     - <= 1 fF
+     - storage, mr_core
+     - 0.0696
+     - \-
+     - \-
+     - met
+   * - storage_coupling (mr_core)
+     - <= 0.5 fF
+     - storage, mr_core
+     - 0
+     - \-
+     - \-
+     - met
+   * - ramp_loop_phase_margin (mr_ramp)
+     - >= 60 deg
+     - stability (benches/ramp_stability.sp), mr_ramp, mr_bias
+     - 94.8
+     - 93.6
+     - 93.5
+     - met
+   * - copy_loop_phase_margin (mr_ramp)
+     - >= 60 deg
+     - stability (benches/ramp_stability.sp), mr_ramp, mr_bias
+     - 65
+     - 61.5
+     - 67.2
+     - met
+   * - comp_ramp_load (mr_comp)
+     - <= 0.25 %/V
+     - comp_load, mr_comp
+     - 0.00517
+     - 0.00335
+     - 0.00668
+     - met
+   * - bias_startup (mr_bias)
+     - <= 2 us
+     - startup, mr_bias
+     - 0.887
+     - 1.06
+     - 0.81
+     - met
+
+
+The two tables after it are those of earlier runs, kept for comparison: the
+CI run of fb32cab and that of bcb49be, in which only mr_core was drawn and
+the other blocks were simulated as schematics with estimated wire loads.
 
 .. note::
 
-   The figures are those of the CI run of commit fb32cab on a clean clone,
-   copied from the values.csv of each configuration's signoff run (the worst
-   value over the samples where a row has them).
+   The figures of the next table are those of the CI run of commit fb32cab on
+   a clean clone, copied from the values.csv of each configuration's signoff
+   run (the worst value over the samples where a row has them).
 
 .. list-table:: Sign-off figures (CI of fb32cab)
    :header-rows: 1
@@ -817,6 +1246,73 @@ these.
 
 Calibration in those runs committed trim 91, 177 and 17 with offset 12, 13
 and 12 at tt, ss_cold and ff_hot.
+
+Area and layout
+---------------
+
+Every analog block is drawn by its own Magic script on the kit's device
+generators (layout/), and each passes DRC in KLayout and Magic, LVS and C
+extraction in its own configuration (signoff/mr_core.toml, mr_bias.toml,
+mr_ramp.toml and mr_comp.toml). The areas are the bounding boxes of the
+drawn cells as signoff reports them.
+
+.. list-table:: Drawn blocks (signoff runs of the CI run of ba69546)
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um^2)
+     - Extracted wiring (fF)
+   * - mr_core (twelve cells, bus, buffer, drivers)
+     - 486 x 189
+     - 91,878
+     - 3,674
+   * - mr_ramp
+     - 572 x 113
+     - 64,427
+     - 2,257
+   * - mr_comp
+     - 257 x 82
+     - 21,036
+     - 1,378
+   * - mr_bias
+     - 98 x 18
+     - 1,777
+     - 150
+   * - Drawn blocks together
+     -
+     - 179,118
+     -
+
+The macro is not assembled yet. Its other parts are the 2 pF vbuf capacitor
+(a 31 um MIM, about 1,100 um^2 with its margin), 26 interface drivers and an
+AND gate from sky130_fd_sc_hd, the wiring between blocks (simulated as
+estimated loads in spice/mr_top.sp), and the controller mr_ctrl, which the
+stock flow places and routes on a die of 146 x 146 um (21,309 um^2, 9,153
+um^2 of cells at 49 % utilisation, flow bench of the same run). The drawn
+blocks and the controller come to about 200,400 um^2 before the assembly
+adds its wiring.
+
+.. figure:: mr_core_layout.png
+
+   mr_core: the row of cells, bus switch and buffer under the 7 x 7 array of
+   storage capacitors.
+
+.. figure:: mr_ramp_layout.png
+
+   mr_ramp: the trim DAC's 74 units in one common-centroid row with the
+   loop, the copies and the local copy of vref_lo, Cr as 35 MIM units below,
+   and the resistors at the right.
+
+.. figure:: mr_comp_layout.png
+
+   mr_comp: followers and level shifts, the preamp pair between dummies, the
+   latch at the right, and C1, C2, R1 and R2 below.
+
+.. figure:: mr_bias_layout.png
+
+   mr_bias: the pair and sinks as 2/2 units in one common-centroid array,
+   the pmos mirror, and R1 under the row.
 
 Plots
 -----

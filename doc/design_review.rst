@@ -187,9 +187,9 @@ limit was eased.
        linearity bench need the subcircuits of its cells and its bias.
      - signoff/mr_core.toml of kind analog lists mr_cell, mr_buf and mr_bias
        without layout, beside the drawn mr_core.
-     - signoff run of signoff/mr_core.toml (drc, lvs and pex pass; the
-       cell_linearity figure is met on the extraction, and the row stays
-       pending until mr_bias and mr_comp, which its bench needs, are drawn)
+     - signoff run of signoff/mr_core.toml (drc, lvs and pex pass, and
+       cell_linearity is met on the extraction of the core with the drawn
+       mr_bias and mr_comp)
    * - M6
      - medium
      - The stability bench loaded mr_buf with 30 fF for the comparator, while
@@ -345,3 +345,70 @@ it. No limit was eased.
        repository.
      - doc/failures.rst (Second cut at vref_lo, and the cuts before it)
 
+Review of the drawn blocks
+--------------------------
+
+Once mr_bias, mr_ramp and mr_comp were drawn, the macro was captured on the
+extractions of every drawn block and each extraction was compared with its
+schematic, bench by bench at tt. Findings D1 to D5 came out of it. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The bias was drawn as 2/2 units in common centroid, while its schematic
+       held 8/2 and 4/2 devices. LVS merged them, but each output gave
+       7.93 uA on the extraction against 10.02 uA on the schematic, since a
+       narrow unit carries less current a micron.
+     - The schematic holds every drawn unit as its own instance, and R1 is
+       36.5 um for 10.0 uA at tt. Schematic and extraction agree within
+       0.3 % at every corner.
+     - bias_startup on the extraction (signoff/mr_bias.toml), every row of
+       signoff/modramp.toml on the extraction
+   * - D2
+     - high
+     - The first comparator layout put up to 0.8 fF more coupling on one
+       side of the latch than the other. Its decision moved by one clock
+       (offset -2.27 to -0.59 mV against 1.09 to 1.61 mV), the block runs
+       read a delay of -21.7 ns, and in a capture ref_lo read raw 0: the
+       latch's first evaluation, 5 ns after the ramp's kick, saw da above db
+       by 4.6 mV and still decided that the ramp had crossed.
+     - The latch and SR latch are drawn as mirror images with crossed routes
+       at the centre line, and da and db reach the latch from above it. The
+       mirror nets now agree within 0.05 fF and the offset within 0.01 mV of
+       the schematic.
+     - own row comp_kick_first (a release from the compared level with a
+       5 ns first clock), capture model_raw_counts at every corner and seed
+   * - D3
+     - medium
+     - The extraction renames every device, so a bench that altered the
+       copy loop's strap RCF, or probed the bias current on XM7, would stop
+       or read nothing.
+     - RCF is the kit's res_generic_m1, the macro's only use of that model,
+       and is opened with altermod. The capture sums the current of every
+       device of mr_bias on ib_ramp, found in the netlist that it runs.
+     - stability (copy_pm_deg) on the extraction, tests/scripts (bias
+       current from a schematic and an extracted netlist, missing devices)
+   * - D4
+     - medium
+     - Magic's generator gave two transistor sizes one cell name, and the
+       second replaced the first without a message.
+     - device_cell in layout/common.tcl stops on a name that comes back for
+       another device.
+     - every layout build
+   * - D5
+     - low
+     - Magic puts about 0.09 fF/um^2 of metal4-to-metal3 capacitance under
+       each MIM's own top plate, about 167 fF on the ramp, so the drawn ramp
+       is 6.6 % slower than the schematic.
+     - The trim takes it up (trim 111 against 89 at tt), and the trim range
+       still spans 0.64 to 1.36 of the base slope.
+     - cal (trim_range_low, trim_range_high), capture at every corner

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building modramp, with its cause and the fix.
-Every figure is from the schematic, except those of the drawn core, which come
-from its extraction. The run that made it is named in brackets: a bench run
+Every figure is from the schematic unless the entry names an extraction, which
+is used for the drawn blocks. The run that made it is named in brackets: a bench run
 with ``signoff sim signoff/modramp.toml BENCH --corner C`` is given as the
 bench and corner, a scratch deck is a throw-away copy of a bench or a
 one-block deck that was not kept, and "CI 353d4e3" is the CI run of that
@@ -357,6 +357,24 @@ Gate contacts of short comparator devices
    0.3 um gates of M9 to M14 failed the metal1 minimum area on their bottom
    gate pads, which are now lengthened below L = 0.5 um in mr_comp.
    [signoff extract and signoff run of signoff/mr_comp.toml]
+
+Latch drawn out of balance
+   The first comparator layout ran la and lb on two rows across the latch's
+   centre and brought da and db in from one side, so da-la coupled 0.84 fF
+   against 0.06 fF for db-lb, la-qb 1.38 against 0.81 fF and xa carried
+   12.1 against 11.6 fF. The comparator decided one clock early (offset
+   -2.27 to -0.59 mV against 1.09 to 1.61 mV on the schematic, delay 1.73
+   to 2.34 ns against 0.90 to 0.94 ns; comp, tt). In a capture on the
+   extractions ref_lo read raw 0 where the model read 12, since the first
+   evaluation after the release, 5 ns after the ramp's 21 mV kick, saw da
+   4.6 mV above db and la still won [capture_step, tt, probe copy of the
+   capture deck]. Three other track orders moved the offset between -4.73
+   and -0.59 mV. The latch and SR latch are now mirror images with crossed
+   routes at the centre, da and db come down onto the latch from tracks
+   above it, and the offset is 1.09 to 1.61 mV, delay 1.52 to 1.66 ns
+   [comp, tt, extraction]. A first guard case, with the first clock falling
+   10 ns after the release, did not catch the old layout (da-db had reached
+   15.3 mV), so comp_kick_first falls 5 ns after the release, as in mr_top.
 
 comp_load short at ss_cold
    The comparator's load bench ended its run at 4.6 us, before the slower
@@ -944,3 +962,23 @@ Ramp wake figure taken on the copy
    unchanged]. It now takes its levels from the first ramp's release, found
    from that conversion's raw count, and read -0.0019 % on the same run.
 
+CI's CPU time with every block extracted
+   With mr_ramp, mr_comp and mr_bias simulated from their extractions, the
+   CI run of ba69546 took 189.1 min of user CPU and 33 min 29 s of wall time
+   on 8 cores, against 128.4 min and 24 min 33 s for bcb49be. An 18 us
+   capture took fewer time points (61,200 to 63,700 against 72,700 to
+   76,400) but about 330 s each (5.3 ms a time point), since the extractions
+   simulate every finger as a device (mr_ramp 252 devices, mr_comp 124,
+   against about 150 and 41 in the schematics), and the comparator bench,
+   with eight extracted comparators, took 427 to 464 s a corner. Three
+   attempts were made on the cost. Every coupling capacitance of the
+   extractions was moved to ground in a scratch copy of the tt block deck,
+   which ran in 122 s of transient against 112 s, so the couplings are not
+   what costs. The comparator bench on KLU with bypass ran in 234 s at tt
+   but read comp_ramp_load 0.78 %/V against 0.0052, so bypass was dropped.
+   KLU alone gave every figure of the bench to the last digit in 278 s
+   against 352 s, run side by side at tt, and is kept. In the CI run of
+   7990d87 the bench took 309 to 325 s a corner against 427 to 464 s, but
+   the whole run took 199.3 min of user CPU and 38 min 6 s of wall time with
+   the same figures, since the captures ran about 10 % slower on the same
+   machine. CI's CPU time stays over 150 min (pending ci_cost).

@@ -35,100 +35,106 @@ codes. One LSB is 0.6 V / 256 = 2.34 mV, and 0.2, 0.5 and 0.8 V read 0, 128 and
 
 ## Results
 
-The figures below come from the CI run of commit bcb49be on a clean clone
-(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs; 24 min
-33 s of wall time and 128.4 min of user CPU, inside the 150 min that CI allows
-for a two-core machine). In
-signoff/modramp.toml the drawn core (mr_core) is simulated from its C
-extraction, and the other blocks as transistors from their xschem netlists
-with estimated wire loads, so the circuit rows are "extracted core". The
-capture's trim and offset come from the model's calibration at the same corner
-and seed. Every miss is listed in `signoff/pending`. The worst value over tt,
-ss_cold and ff_hot (and five mismatch seeds at tt where the row asks for them)
-is given.
+The figures below come from the CI run of commit ba69546 on a clean clone
+(`.ci/run`, which runs `signoff run` on each configuration with 8 jobs; 33 min
+29 s of wall time and 189.1 min of user CPU). The CI run of 7990d87, which put
+the comparator bench on KLU, gave the same figures in 38 min 6 s and 199.3 min
+on the same machine. Every analog block is now drawn
+(mr_core, mr_ramp, mr_comp and mr_bias), and every bench simulates the C
+extraction of each drawn block that it holds, with the wiring between blocks
+still estimated in spice/mr_top.sp. Only mr_buf and mr_cell appear as
+schematics, in the benches that hold them on their own. The capture's trim and
+offset come from the model's calibration at the same corner and seed. Every
+miss is listed in `signoff/pending`, and CI's CPU time is one of them (150 min
+allowed, pending ci_cost). The worst value over tt, ss_cold and ff_hot (and five mismatch seeds
+at tt where the row asks for them) is given.
 
-| Row | Limit | Worst | Where | Circuit | Status |
-|---|---|---|---|---|---|
-| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 0 LSB | all corners | extracted core | met |
-| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 0 LSB | all corners | extracted core | met |
-| First valid code after pd release (wake_first_code) | 8 us | 6.91 us | ff_hot | extracted core | met |
-| Cells sampled (wake_sampled) | 10 | 10 | all | extracted core | met |
-| Trim held through power-down (wake_trim_held) | 1 | 1 | all | extracted core | met |
-| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.064 us | ss_cold | extracted core | met |
-| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 0 LSB | tt | extracted core | met |
-| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 4, 5 | extracted core | met |
-| 0.8 V at typical (full_scale) | 1.5 LSB | 0 LSB | tt | extracted core | met |
-| Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 0 LSB | tt | model and extracted core | met |
-| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 1 count | ff_hot, seeds 2, 3, 4 | model and extracted core | met |
-| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 8.19 uV | ff_hot | extracted core | met |
-| Reference pins at the sample, through 1 kOhm (pin_err, own row) | 0.1 LSB | 0.011 LSB | ff_hot | extracted core | met |
-| Calibration time (cal_time) | 80 us | 68.2 us | ss_cold | model | met |
-| INL over a full sweep (cal_inl) | 1 LSB | 0.20 LSB | tt | model | met |
-| Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all corners | block runs | met |
-| Controller bench failures (logic_bench) | 0 | 0 | | RTL and model | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
-| Slack at the slow and fast corners (flow_slack_slow, flow_slack_fast) | 0 ns | 0.817, 0.233 ns | | routed mr_ctrl | met |
-| Routing violations (flow_violations) | 0 | 0 | | routed mr_ctrl | met |
-| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.128 mV | ff_hot | extracted core | reported |
-| Pattern read-back (array_pattern) | 12 cells | 12 | all | extracted core | met |
-| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.068 %FS | ff_hot | extracted core | met (tt 0.016, ss_cold 0.018) |
-| Droop over 100 us (hold_droop) | 1 LSB | 0.29 LSB | ff_hot | extracted core | met |
-| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 68.6 deg | ff_hot | schematic | met |
-| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 94.7 deg | ss_cold | schematic | met |
-| Analog current while converting (active_current) | 600 uA | 305 uA | tt | extracted core | met |
-| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.229 uA | ff_hot | schematic | met |
-| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.169 LSB | ff_hot | schematic | met |
-| Comparator's load on the ramp per volt of compared level (comp_ramp_load, own row) | 0.25 %/V | 0.0072 %/V | ff_hot | schematic | met |
-| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.026 LSB | ff_hot | schematic | met |
-| Ramp slope, 150 mV step of vdda or vccd (ramp_supply_*, own rows) | 0.117 % | 0.038 % | ss_cold | schematic | met |
-| Full-scale move, vdda or vccd step (full_scale_supply_*, own rows) | 0.3 count | 0.146 count | ss_cold | schematic | met |
-| Full-scale move over temperature at trim 0x80 (ramp_temperature, own row) | 0.3 count | 11.3 counts | ff_hot | schematic | missed (tt 6.2, ss_cold 9.0) |
-| Charge from vref_lo at the ramp reset after full scale (ramp_reset_charge, own row) | -30 to 30 fC | -9.8 fC | ss_cold | schematic | met |
-| Phase margin of the local copy of vref_lo (copy_phase_margin, own row) | 60 deg | 67.6 deg | ss_cold | schematic | met |
-| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.294 mV | ff_hot | schematic | missed (tt 0.132, ss_cold 0.077) |
-| All ten rails at tt (rails_err, own row) | 1.5 LSB | 0.33 LSB | tt | extracted core | met |
-| Supplies stepped 150 mV in power-down (step_err_*, pin_err_step, own rows) | 1.5 LSB, 0.1 LSB | 0 LSB, 0.0088 LSB | tt | extracted core | met |
-| Calibrated at one end of the range, captured at the other (drift_err_mid, drift_err_full, own rows) | 1.5 LSB | 5, 10 LSB | ss_cold | extracted core | missed |
-| Same for ref_lo (drift_err_ref_lo, own row) | 1.5 LSB | 1 LSB | tt, ss_cold | extracted core | met |
-| Reference pins at the sample, through 10 kOhm and 100 pF (pin_err_drift, own row) | 0.1 LSB | 0.25 LSB | ss_cold | extracted core | missed |
+| Bench | Extracted | Schematic |
+|---|---|---|
+| capture, capture_step, capture_drift, cal, powerdown | mr_core, mr_ramp, mr_comp, mr_bias | |
+| linearity, hold, noise | mr_core, mr_comp, mr_bias | |
+| stability | mr_ramp, mr_comp, mr_bias | mr_buf |
+| buffer | mr_comp, mr_bias | mr_buf |
+| ramp | mr_ramp, mr_bias | |
+| comp | mr_comp, mr_bias | |
+| startup | mr_bias | |
+| track | | mr_cell |
+| logic, flow | RTL and model, routed mr_ctrl | |
 
-The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 256, 128, 21, 52, 82, 113,
-143, 174, 204 and 235 at tt, and ref_lo and ref_hi read 0 and 256 (trim 89,
-offset 13). The ramp now resets in two steps, first to a local copy of
-vref_lo that takes its charge and then to the pin, so vref_lo gives 3 to 10 fC
-after a full-scale ramp (ramp bench, schematic) and 0.06 to 0.11 pC per
-conversion over a capture (captures, extracted core), against 1.1 pC in the CI
-run of fb4c2b0. Calibrated at one end of the temperature range
-and captured at the other with the references through 10 kOhm and 100 pF,
-0.8 V, 0.5 V and ref_lo read 262, 131 and 1 at tt (27 to 85 C), 266, 133 and 1
-at ss_cold (-40 to 85 C) and 247, 123 and 0 at ff_hot (85 to -40 C)
-(capture_drift, extracted core), because the ramp current still follows a
-res_high_po. At the temperature of calibration the codes are exact through
-10 kOhm and 100 pF (`make drift-sweep` on the tree of bcb49be, extracted core,
-doc/datasheet.rst). Three cuts of a switched-capacitor ramp
-missed their own figures and are recorded in doc/failures.rst, not in the
-repository.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| 0.5 V cell after calibration (wake_err_mid) | 1.5 LSB | 1 LSB | ss_cold | met |
+| 0.2 V reference (wake_err_ref_lo) | 1.5 LSB | 0 LSB | all corners | met |
+| First valid code after pd release (wake_first_code) | 8 us | 6.91 us | ss_cold | met |
+| Cells sampled (wake_sampled) | 10 | 10 | all | met |
+| Trim held through power-down (wake_trim_held) | 1 | 1 | all | met |
+| Bias within 5 % after pd release (wake_bias_up) | 1 us | 0.128 us | ss_cold | met |
+| Worst of 0.2, 0.5, 0.8 V at typical (convert_tt) | 1.5 LSB | 1 LSB | tt | met |
+| Same with mismatch, five seeds (convert_mismatch) | 1.5 LSB | 1 LSB | seeds 1, 2 | met |
+| 0.8 V at typical (full_scale) | 1.5 LSB | 1 LSB | tt | met |
+| Model against transistors, 0.2/0.5/0.8 V (model_agreement) | 1 LSB | 0 LSB | tt | met |
+| Raw counts of ref_lo and ref_hi, model against transistors (model_raw_counts, own row) | 1 count | 0 counts | all | met |
+| Same mismatch draw, block runs against capture (same_draw, own row) | 100 uV | 4.25 uV | ff_hot | met |
+| Reference pins at the sample, through 1 kOhm (pin_err, own row) | 0.1 LSB | 0.010 LSB | ff_hot | met |
+| Calibration time (cal_time) | 80 us | 68.8 us | ss_cold | met |
+| INL over a full sweep (cal_inl) | 1 LSB | 0.24 LSB | ff_hot | met |
+| Trim codes that do not rise (trim_monotonic, own row) | 0 | 0 | all corners | met |
+| Controller bench failures (logic_bench) | 0 | 0 | | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | met |
+| Slack at the slow and fast corners (flow_slack_slow, flow_slack_fast) | 0 ns | 0.817, 0.233 ns | | met |
+| Routing violations (flow_violations) | 0 | 0 | | met |
+| Pedestal of the 0.5 V cell (pedestal, reported) | none | -0.121 mV | ff_hot | reported |
+| Pattern read-back (array_pattern) | 12 cells | 12 | all | met |
+| NL through cell and buffer (cell_linearity) | 0.195 %FS | 0.076 %FS | ff_hot | met (tt 0.015, ss_cold 0.022) |
+| Droop over 100 us (hold_droop) | 1 LSB | 0.29 LSB | ff_hot | met |
+| Buffer phase margin, mr_comp as load (buffer_phase_margin) | 60 deg | 71.8 deg | ss_cold | met |
+| Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 93.5 deg | ff_hot | met |
+| Bias start-up (bias_startup) | 2 us | 1.06 us | ss_cold | met |
+| Analog current while converting (active_current) | 600 uA | 312 uA | tt | met |
+| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.230 uA | ff_hot | met |
+| Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.159 LSB | ff_hot | met |
+| Comparator's load on the ramp per volt of compared level (comp_ramp_load, own row) | 0.25 %/V | 0.0052 %/V | tt | met |
+| First decision after a release from the compared level (comp_kick_first, own row) | 0.2 V | 0.0075 V | ss_cold | met |
+| Comparator decision, vdda step (comp_supply_vdda, own row) | 0.05 LSB | 0.037 LSB | ff_hot | met |
+| Ramp slope, 150 mV step of vdda or vccd (ramp_supply_*, own rows) | 0.117 % | 0.035 % | tt | met |
+| Full-scale move, vdda or vccd step (full_scale_supply_*, own rows) | 0.3 count | 0.138 count | tt | met |
+| Full-scale move over temperature at trim 0x80 (ramp_temperature, own row) | 0.3 count | 10.9 counts | ff_hot | missed (tt 5.9, ss_cold 8.1) |
+| Charge from vref_lo at the ramp reset after full scale (ramp_reset_charge, own row) | -30 to 30 fC | -11.2 fC | tt | met |
+| Phase margin of the local copy of vref_lo (copy_phase_margin, own row) | 60 deg | 61.5 deg | ss_cold | met |
+| Buffer bend at 0.2 V (buffer_bend, own row) | 0.15 mV | 0.318 mV | ff_hot | missed (tt 0.132, ss_cold 0.078) |
+| All ten rails at tt (rails_err, own row) | 1.5 LSB | 1 LSB | tt | met |
+| Supplies stepped 150 mV in power-down (step_err_*, pin_err_step, own rows) | 1.5 LSB, 0.1 LSB | 1 LSB, 0.0086 LSB | tt | met |
+| Calibrated at one end of the range, captured at the other (drift_err_mid, drift_err_full, own rows) | 1.5 LSB | 5, 9 LSB | ss_cold | missed |
+| Same for ref_lo (drift_err_ref_lo, own row) | 1.5 LSB | 1 LSB | tt, ss_cold | met |
+| Reference pins at the sample, through 10 kOhm and 100 pF (pin_err_drift, own row) | 0.1 LSB | 0.28 LSB | ss_cold | missed |
 
-The capture deck runs at reltol 5e-5 with chgtol 1e-13 and xtrtol=7, which
-agreed with reference runs at reltol 1e-5 on all 27 raw counts of seven draws
-(the setting without xtrtol=7 agreed on 25; scratch copies of the capture
-decks, extracted core, doc/failures.rst). In the CI run of bcb49be an 18 us
-capture took 72,700 to
-76,400 transient time points and the ten-rail capture at tt 184,500, against
-150,800 to 160,500 and 392,600 in the CI run of fb4c2b0. A locating ramp now
-places each short ramp's clocked window, so each capture's block runs took
-28,300 to 34,700 time points plus 1,400 to 1,500 for the locating ramp,
-against 106,600 to 116,000. The planted faults (bias start-up, trim unit on
-the wrong bit, search comparison, and the layout's half-connected cell) were
-all caught.
+The ten rails (0.8, 0.5, then 0.25 to 0.75 V) read 255, 128, 22, 52, 82, 113,
+143, 173, 204 and 234 at tt, and ref_lo and ref_hi read 0 and 255 (trim 113,
+offset 13). The drawn ramp is 6.6 % slower than its schematic, mostly because
+Magic puts metal capacitance under the MIM units' top plates, so the trim now
+sits near 113 where it sat near 89. The trim steps are coarse enough
+(pending ramp_trim_step) that the span lands one count short of 256 at tt.
 
-The drawn core (mr_core, 486 x 189 um, drawn by layout/mr_core.tcl) is also
-judged on its own in signoff/mr_core.toml: DRC in KLayout and Magic, LVS and C
-extraction pass, the planted layout fault is caught by LVS, and cell_linearity
-stays open in signoff/pending because its bench needs mr_bias and mr_comp,
-which are not drawn. doc/mr_core_layout.png is drawn from
-build/layout/mr_core.gds by layout/plot.py. The read gain a1 is 0.777 at tt on
-the extraction (linearity bench) against 0.808 on the schematic.
+Each drawn block passes DRC in KLayout and Magic, LVS and C extraction in its
+own configuration, with the rows on its extraction at every corner:
+signoff/mr_core.toml (cell_linearity, met now that mr_bias and mr_comp are
+drawn, storage rows and the half-connected cell fault), signoff/mr_ramp.toml
+(ramp_loop_phase_margin 93.5 deg and the copy's margin 61.5 deg at worst, with
+the drawn mr_bias), signoff/mr_comp.toml (its load on the ramp, and a fault
+that puts a dummy's gate on ga, caught by LVS) and signoff/mr_bias.toml
+(bias_startup, and the start-up fault drawn into both schematic and layout).
+The areas are in the datasheet, and doc/*_layout.png are drawn from
+build/layout/ by layout/plot.py. The planted faults of signoff/modramp.toml
+(bias start-up, trim unit on the wrong bit, search comparison) now reach the
+drawn blocks, since each patch changes the schematic and the layout script
+alike, and all were caught.
+
+An 18 us capture took 61,200 to 63,700 transient time points and the ten-rail
+capture at tt 154,500 (72,700 to 76,400 and 184,500 in the CI run of bcb49be,
+with the other blocks as schematics), but each took about 330 s (5.3 ms a time
+point), because the extractions simulate every finger of a device. Each
+capture's block runs took 30,000 to 34,100 time points plus 1,500 to 1,600 for
+the locating ramp.
 
 ## How it works
 
