@@ -75,7 +75,10 @@ Ports
      - analog supply, 1.62 to 1.98 V
    * - vccd, vssd
      - supply
-     - controller and interface drivers, 1.62 to 1.98 V
+     - controller and interface drivers, 1.62 to 1.98 V. The power-down
+       current is given with vccd at vdda. It rises steeply when vccd sits
+       below vdda, because the drivers on vccd then leave pfets on vdda
+       partly on.
    * - in[9:0]
      - in
      - rails to be converted, 0.2 to 0.8 V

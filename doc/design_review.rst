@@ -350,8 +350,8 @@ Review of the drawn blocks
 
 Once mr_bias, mr_ramp and mr_comp were drawn, the macro was captured on the
 extractions of every drawn block and each extraction was compared with its
-schematic, bench by bench at tt. Findings D1 to D5 came out of it. No limit
-was eased.
+schematic, bench by bench at tt. Findings D1 to D5 came out of it, and D6
+from the supply ranges of the ports. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,9 @@ was eased.
      - The trim takes it up (trim 111 against 89 at tt), and the trim range
        still spans 0.64 to 1.36 of the base slope.
      - cal (trim_range_low, trim_range_high), capture at every corner
+   * - D6
+     - low
+     - With vccd below vdda, pfets on vdda gated from vccd drivers stay
+       partly on, and the power-down current rises steeply.
+     - Datasheet and README give it with vccd at vdda.
+     - powerdown, vccd at vdda at every corner

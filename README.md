@@ -91,7 +91,7 @@ at tt where the row asks for them) is given.
 | Ramp loop phase margin (ramp_loop_phase_margin) | 60 deg | 93.5 deg | ff_hot | met |
 | Bias start-up (bias_startup) | 2 us | 1.06 us | ss_cold | met |
 | Analog current while converting (active_current) | 600 uA | 312 uA | tt | met |
-| Power-down current, clk running (powerdown_current, stretch) | 1 uA | 0.230 uA | ff_hot | met |
+| Power-down current, clk running, vccd at vdda (powerdown_current, stretch) | 1 uA | 0.230 uA | ff_hot | met |
 | Noise of buffer and preamp, .noise estimate (input_noise, stretch) | 0.25 LSB | 0.159 LSB | ff_hot | met |
 | Comparator's load on the ramp per volt of compared level (comp_ramp_load, own row) | 0.25 %/V | 0.0052 %/V | tt | met |
 | First decision after a release from the compared level (comp_kick_first, own row) | 0.2 V | 0.0075 V | ss_cold | met |
@@ -187,7 +187,7 @@ off, a capture or calibration in progress is dropped and no new one starts.
 | Port | Dir | Description |
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
-| vccd, vssd | supply | controller and interface drivers |
+| vccd, vssd | supply | controller and interface drivers, 1.62 to 1.98 V |
 | in[9:0] | in | rails, 0.2 to 0.8 V |
 | vref_lo, vref_hi | in | 0.2 V and 0.8 V references |
 | clk | in | 50 MHz |
