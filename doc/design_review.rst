@@ -415,6 +415,6 @@ from the supply ranges of the ports. No limit was eased.
    * - D6
      - low
      - With vccd below vdda, pfets on vdda gated from vccd drivers stay
-       partly on, and the power-down current rises steeply.
+       partly on, and power-down current rises steeply.
      - Datasheet and README give it with vccd at vdda.
-     - powerdown, vccd at vdda at every corner
+     - not run; powerdown ties vccd to vdda
